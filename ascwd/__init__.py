@@ -1,0 +1,1 @@
+"""ascwakedriver bench tools"""
