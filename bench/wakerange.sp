@@ -4,11 +4,8 @@ ascwakedriver wake across the output range
 .param code = 8
 .options method=gear reltol=1e-4 itl1=2000 rshunt=1e12 noopiter
 
-* four duty cycles of 5 us, the first three returning the input to VREF for 1.5 us before EN falls
-* 1: wake at mid-rail (reference)
-* 2: wake with the output at 0.2 V
-* 3: wake with the output at VDD - 0.2 V
-* 4: a WAKE pulse in power-down, then EN with no WAKE pulse, output 0.25 V below VREF
+* wake at mid-rail, at 0.2 V and at VDD - 0.2 V, then EN alone after a WAKE pulse in power-down
+* The first three cycles return the input to VREF 1.5 us before EN falls.
 .param low_in = {vdd/2 + (vdd/2 - 0.2)*1.05}
 .param high_in = {vdd/2 - (vdd/2 - 0.2)*1.05}
 Ven en_src 0 pwl(0 0 100n 0 101n {vdd} 5u {vdd} 5.001u 0
@@ -58,5 +55,7 @@ meas tran nopulse_sample find v(vout) at=22u
 let nopulse_err_mv = abs(nopulse_sample - nopulse_final)*1e3
 meas tran nopulse_iq_ua avg iq from=23.5u to=24u
 echo "nopulse_err_mv = $&nopulse_err_mv"
+let nopulse_settled = nopulse_err_mv lt 0.5
+echo "nopulse_settled = $&nopulse_settled"
 .endc
 .end

@@ -7,9 +7,10 @@ reading of the plan added case S1. The first schematic changed the plan's wake s
 and that change was reviewed by one reviewer who saw only the requirements, the plan and a note of the
 change, with simulations of a test bench of the reviewer's own (findings C1 to C4).
 
-Every figure in the last column is from run A: ``signoff run signoff/ascwakedriver.toml`` on the
-schematic netlists with estimated wire loads, at the five corners, with 20 fixed-seed mismatch
-samples for the trim. None is from an extracted layout.
+Every figure in the last column is from run A, the CI run of ``make check``, in which
+``signoff run signoff/ascwakedriver.toml`` simulates the schematic netlists with estimated wire loads
+at the five corners, with 20 fixed-seed mismatch samples for the trim. None is from an extracted
+layout.
 
 The change to the plan
 ----------------------
@@ -17,8 +18,7 @@ The change to the plan
 In power-down the plate of Cc on the M6 side (vc) is pulled to VSS by a long-channel NMOS, and S2 is
 two PMOS in series, one gated by rst_n and one by en_n, so that S2 is open in power-down. Both plates
 of Cc then start each wake at 0 V, and the MPB and MB diodes, not the DAC current through MBm, charge
-it. The price is a kick of the QFG node during the first 100 to 250 ns of the wake, while the stage is
-in class A. The DAC unit is 0.5 uA, with a base of 8 units, because M7 runs at about 7.7 times the
+it. The price is a kick of the QFG node early in the wake, while the stage is still in class A. The DAC unit is 0.5 uA, with a base of 8 units, because M7 runs at about 7.7 times the
 DAC current at mid-rail rather than 6 times (M7's drain sits at VDD/2 and MB's at its own Vgs).
 
 Findings
@@ -57,18 +57,19 @@ Findings
      - On EN falling, the v1 clamp couples about +0.7 V onto the QFG node before vbq is pulled down,
        and M7 pulls VOUT toward VSS with about 1 mA.
      - degrades
-     - rst rises 6 to 10 ns before the clamps act, so the stage is in class A before it shuts down.
+     - rst rises before the clamps act, so the stage is in class A before it shuts down.
        The output current now stops within about 10 ns. A capacitive kick of v1 through Cm remains,
        and VOUT is left at high impedance, so the ADC must stop sampling before EN falls. No fix:
        the kick is the v1 swing (about 0.9 V) times Cm over Cm plus the load.
-     - supply bench: vout_kick_mv 215 to 296 mV (printed, no row)
+     - supply bench: rst 6.7 ns ahead of en worst (ff_cold, own row at least 3 ns); vout_kick_mv
+       215 to 296 mV (printed, no row)
    * - R5
      - EN without WAKE released a QFG node at 0 V, and the fall of v1 left M7 off until the next
        power-down.
      - degrades
      - An SR latch, reset while EN is low, holds rst high until WAKE has been high, so EN alone gives
        a working class-A stage.
-     - wakerange bench, EN without WAKE: settled to the same value at 3 us and 5 us, 48 to 49 uA;
+     - wakerange bench, EN without WAKE: nopulse_settled 1 at every corner, 48 to 49 uA;
        own row phase_margin_class_a: 57.6 deg worst (ff_hot, code 0). The planted logic fault is
        not written yet.
    * - R6

@@ -1,25 +1,28 @@
 Design failures
 ===============
 
-Each note gives what went wrong on the way, why, and what was changed. Figures are from the
-schematic at the typical corner unless a note says otherwise.
+Each note gives what went wrong on the way, why, and what was changed. Every figure is from the
+schematic, at the typical corner unless the note names another. Where a note says scratch run, the
+run was a deck outside the project with an ideal bias and ideal enable signals, and it is not kept.
+The other runs are the project's benches through ``signoff sim``.
 
 Output stage ran at 7.7 times the DAC current
 ---------------------------------------------
 
-With M7 and its replica MB at L = 0.6 um, the output stage drew 95 uA at code 8 where N = 6 gives
-64 uA. M7 sits at VDD/2 and MB at its own Vgs, about 0.75 V, and the HV NMOS has a strong
-drain-induced barrier lowering at short L in weak to moderate inversion. Lengthening M7, MB and MBm
-to 1 um cut the excess to 28 %. The rest is systematic and the trim removes it, so the DAC base was
-lowered to keep 60 uA near mid-code.
+With M7 and its replica MB at L = 0.6 um, the output stage drew 95 uA at code 8 in a scratch run,
+where N = 6 gives 64 uA. M7 sits at VDD/2 and MB at its own Vgs, about 0.75 V, and the HV NMOS has a
+strong drain-induced barrier lowering at short L in weak to moderate inversion. Lengthening M7, MB
+and MBm to 1 um cut the excess to 28 % in the same scratch run. The rest is systematic and the trim
+removes it, so the DAC base was lowered to keep 60 uA near mid-code.
 
 Phase margin of 45 degrees at code 0
 ------------------------------------
 
-The lowered base current left the output stage at 22 uA at code 0, and with Rz at 1.5 kohm the loop
-bench gave 45 degrees there. Raising Rz to 3 kohm moved the left-half-plane zero down to about
-27 MHz and gave 66 degrees. The code-0 current was then raised back to about 30 uA by making the DAC
-unit 0.5 uA and the base eight units.
+The lowered base current left the output stage at 22 uA at code 0 (scratch run), and with Rz at 1.5
+kohm the loop bench gave 45 degrees there. Raising Rz to 3 kohm moved the left-half-plane zero down
+to about 27 MHz and gave 66 degrees. The code-0 current was then raised back to about 30 uA by
+making the DAC unit 0.5 uA and the base eight units, and Rz went to 4 kohm with Cm at 2.3 pF, which
+gave 76.7 degrees at code 0 in the loop bench.
 
 Operating point fell back to a transient one
 --------------------------------------------
@@ -29,16 +32,32 @@ leakage (the DAC's switched cascodes, the middle of the pseudo-resistor, vbp), a
 ``reltol=1e-4`` every Newton homotopy failed. ngspice then used its transient operating point, which
 left the VREF bypass capacitor at 0.55 V, and the loop railed. The same fallback gave 9 uA in three
 of twenty mismatch samples of the trim. Raising ``itl1`` and adding ``noopiter`` still left 6 of 100
-trim operating points (20 samples, 5 codes, typical corner) on the fallback. With
-``rshunt=1e12`` none of those 100 and none of 80 corner runs (5 corners, all 16 codes) fell back.
-The shunt adds 1 pA per volt on each node, which moves the QFG node by about 1.3 mV per millisecond,
-or under 0.4 mV in the longest bench. The trim refuses any run whose log shows the fallback.
+trim operating points (20 samples, 5 codes, typical corner) on the fallback. With ``rshunt=1e12``
+none of those 100 and none of 80 corner runs (5 corners, all 16 codes) fell back. The shunt adds 1
+pA per volt on each node, which moves the QFG node by about 1.3 mV per millisecond, or under 0.4 mV
+in the longest bench. The trim refuses any run whose log shows the fallback.
 
 Loop bench found the wrong operating point
 ------------------------------------------
 
-The loop deck first gave 65 degrees and then 92 degrees at code 15 for the same circuit. In the first
-case the wake latch had settled reset, so the stage was in class A. In the second the latch was set
-but the QFG node, which has no DC path but leakage, landed at 1.9 V with 0.83 mA through the output
-pair. The deck now holds the latch and the QFG node at DC through 1e12 H inductors, which are open at
-every analysed frequency.
+The loop deck first gave 65 degrees and then 92 degrees at code 15 for the same circuit. In the
+first case the wake latch had settled reset, so the stage was in class A. In the second the latch
+was set but the QFG node, which has no DC path but leakage, landed at 1.9 V with 0.83 mA through the
+output pair. The deck now holds the latch and the QFG node at DC through 1e12 H inductors, which are
+open at every analysed frequency.
+
+A larger Cc slowed the wake at code 0
+-------------------------------------
+
+Raising Cc from 0.5 pF to 0.66 pF, to bring the coupling onto the QFG node up to 0.85, left the
+plate 1.8 mV and the QFG node 0.8 mV short of their settled values as WAKE fell at ss_hot and code 0
+(wake bench). The slow mode is the charge that both replica diodes must pass through Cc, at 4 uA. Cc
+is 0.6 pF, which gave 1.0 mV and 0.4 mV in the same bench, for a coupling near 0.84.
+
+The power-down kick is capacitive
+---------------------------------
+
+The supply bench showed VOUT rising by 0.24 V as EN fell. A fourfold stronger v1 clamp turned M6 off
+within a few nanoseconds but left the kick unchanged, because it is the 0.9 V rise of v1 coupled
+through Cm into the 5 pF load while both output devices are already off. The kick stays, and VOUT is
+high-impedance from then on.

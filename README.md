@@ -57,21 +57,23 @@ temperature range is -20 to 85 C.
 
 ## Operation
 
-Raise EN and WAKE together. The bias and the DAC start within about 100 ns. While WAKE is high the
+Raise EN and WAKE together. The bias and the DAC start first. While WAKE is high the
 stage works in class A: MSW holds the QFG node at vbq, the gate voltage of the replica MB that carries
 the DAC current, and S2 holds the other plate of Cc at vbp, the gate voltage of the PMOS replica MPB.
 Cc thus stores the quiescent difference of the two replicas whatever the output is doing. When WAKE
 falls, MSW and S2 open and S1 joins the plate to v1, so v1 and the QFG node move together and the
-stage works in class AB. The output is within 0.1 % of its final value about 0.55 us after EN rises.
+stage works in class AB. The output is within 0.1 % of its final value at most 0.55 us after EN rises
+(run A).
 
-Lower EN to power down. The enable network raises rst some 6 to 10 ns before it releases the clamps,
+Lower EN to power down. The enable network raises rst 6.7 to 11.1 ns (run A) before it sets the clamps,
 so S1 opens and MSW closes before v1 is pulled to VDDO. Then the bias lines are clamped, vbq is pulled
 to VSS, and the plate of Cc is pulled slowly to VSS, so both plates of Cc start the next wake at 0 V
 and the two replica diodes, not the DAC current, charge it. VOUT is left at high impedance, so it
-follows VIN through Rf and Rin and carries a kick of about 0.24 V from v1 through Cm. Open the ADC's
-sampling switch before EN falls.
+follows VIN through Rf and Rin and carries a kick of 0.22 to 0.30 V (run A) from v1 through Cm. Open
+the ADC's sampling switch before EN falls.
 
-EN without a WAKE pulse leaves rst high and the stage in class A at about 49 uA, still settled. A WAKE
+EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run A, code 8), still
+settled. A WAKE
 pulse while EN is low does nothing, because the wake latch is held reset. A new code takes effect at
 the next wake.
 
@@ -81,10 +83,11 @@ trial. It ends by keeping whichever of the final code and the code above it land
 
 ## Results
 
-Every figure below is from run A: `signoff run signoff/ascwakedriver.toml` on the schematic netlists
-with estimated wire loads (5 fF inside a block, 20 fF between blocks, 50 fF on VOUT), at the five
-corners of `signoff/corners.limits.toml`, with 20 fixed-seed mismatch samples for the trim. Nothing is
-drawn yet, so no figure comes from an extracted layout, and there is no model yet.
+Every figure below is from run A, the CI run of `make check` on this revision, in which
+`signoff run signoff/ascwakedriver.toml` simulates the schematic netlists with estimated wire loads
+(5 fF inside a block, 20 fF between blocks, 50 fF on VOUT) at the five corners of
+`signoff/corners.limits.toml`, with 20 fixed-seed mismatch samples for the trim. Nothing is drawn yet,
+so no figure comes from an extracted layout, and there is no model yet.
 
 | Row | Limit | Worst (run A, schematic) | Where |
 |---|---|---|---|
@@ -111,6 +114,8 @@ The project adds its own rows, from the same run:
 | Cc plate against settled vbp at WAKE fall | at most 2 mV | 1.03 mV | ss_hot, code 0 |
 | Supply current with a WAKE pulse in power-down | at most 1 uA | 0.008 uA | ss_cold |
 | Lowest QFG voltage at power-down entry | at least -0.1 V | -0.041 V | ff_cold |
+| rst ahead of en as EN falls | at least 3 ns | 6.7 ns | ff_cold |
+| Phase margin in class A (EN without WAKE), codes 0 and 15 | at least 55 deg | 57.6 deg | ff_hot, code 0 |
 
 ## Using the repository
 
