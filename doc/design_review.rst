@@ -18,8 +18,9 @@ The change to the plan
 In power-down the plate of Cc on the M6 side (vc) is pulled to VSS by a long-channel NMOS, and S2 is
 two PMOS in series, one gated by rst_n and one by en_n, so that S2 is open in power-down. Both plates
 of Cc then start each wake at 0 V, and the MPB and MB diodes, not the DAC current through MBm, charge
-it. The price is a kick of the QFG node early in the wake, while the stage is still in class A. The DAC unit is 0.5 uA, with a base of 8 units, because M7 runs at about 7.7 times the
-DAC current at mid-rail rather than 6 times (M7's drain sits at VDD/2 and MB's at its own Vgs).
+it. The price is a kick of the QFG node early in the wake, while the stage is still in class A. The
+DAC unit is 0.5 uA, with a base of 8 units, because M7 runs at about 7.7 times the DAC current at
+mid-rail rather than 6 times (M7's drain sits at VDD/2 and MB's at its own Vgs).
 
 Findings
 --------
@@ -58,9 +59,9 @@ Findings
        and M7 pulls VOUT toward VSS with about 1 mA.
      - degrades
      - rst rises before the clamps act, so the stage is in class A before it shuts down.
-       The output current now stops within about 10 ns. A capacitive kick of v1 through Cm remains,
+       Both output devices are off before VOUT moves. A capacitive kick of v1 through Cm remains,
        and VOUT is left at high impedance, so the ADC must stop sampling before EN falls. No fix:
-       the kick is the v1 swing (about 0.9 V) times Cm over Cm plus the load.
+       the kick is the v1 swing times Cm over Cm plus the load.
      - supply bench: rst 6.7 ns ahead of en worst (ff_cold, own row at least 3 ns); vout_kick_mv
        215 to 296 mV (printed, no row)
    * - R5

@@ -57,7 +57,8 @@ is 0.6 pF, which gave 1.0 mV and 0.4 mV in the same bench, for a coupling near 0
 The power-down kick is capacitive
 ---------------------------------
 
-The supply bench showed VOUT rising by 0.24 V as EN fell. A fourfold stronger v1 clamp turned M6 off
-within a few nanoseconds but left the kick unchanged, because it is the 0.9 V rise of v1 coupled
-through Cm into the 5 pF load while both output devices are already off. The kick stays, and VOUT is
-high-impedance from then on.
+The supply bench showed VOUT rising by 0.24 V as EN fell. Its deck was rerun by hand with v1, the
+QFG node and the VDDO current saved. A fourfold stronger v1 clamp turned M6 off within a few
+nanoseconds but left the kick unchanged, because it is the 0.9 V rise of v1 coupled through Cm into
+the 5 pF load while both output devices are already off. The kick stays, and VOUT is high-impedance
+from then on.

@@ -73,9 +73,8 @@ follows VIN through Rf and Rin and carries a kick of 0.22 to 0.30 V (run A) from
 the ADC's sampling switch before EN falls.
 
 EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run A, code 8), still
-settled. A WAKE
-pulse while EN is low does nothing, because the wake latch is held reset. A new code takes effect at
-the next wake.
+settled. A WAKE pulse while EN is low does nothing, because the wake latch is held reset. A new code
+takes effect at the next wake.
 
 The production trim (`ascwd/trim.py`) wakes the macro with VIN at VREF, reads the VDDO current once
 the output has settled at mid-rail, and searches the code from the MSB down for 60 uA, one wake per
