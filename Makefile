@@ -1,10 +1,14 @@
 # ascwakedriver
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: sim test signoff check clean
+.PHONY: sim test layout signoff check crossings clean
 
 # main job: one duty cycle of the whole macro at the typical corner
 sim:
@@ -13,8 +17,12 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn core, written to build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py
+
 # every configuration, whole, then the open items
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -24,6 +32,15 @@ signoff:
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "none"
 
 check: test signoff
+
+# shortest benches at the crossings that the five corners leave out, outside CI
+crossings: layout
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml cycle loop wake supply trim --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/macro 2>&1 | tee build/crossings/macro.log
+	signoff sim crossings/core.toml core_dac core_out --corner $(CROSSINGS) \
+	  --out build/crossings/core 2>&1 | tee build/crossings/core.log
+	$(PYTHON) crossings/report.py
 
 clean:
 	rm -rf build spec

@@ -5,17 +5,18 @@ The plan of the macro was reviewed before any circuit was drawn, by reviewers wh
 requirements and the plan and worked failing cases through it by hand (findings R1 to R9). A second
 reading of the plan added case S1. The first schematic changed the plan's wake scheme and DAC range,
 and that change was reviewed by one reviewer who saw only the requirements, the plan and a note of the
-change, with simulations of a test bench of the reviewer's own (findings C1 to C4).
+change, with simulations of a test bench of the reviewer's own (findings C1 to C4). A reading of the
+first landing, netlist by netlist with its benches rerun at every corner, added C5 and C6.
 
-Every figure in the last column is from run A, the CI run of ``make check``, in which
-``signoff run signoff/ascwakedriver.toml`` simulates the schematic netlists with estimated wire loads
-at the five corners, with 20 fixed-seed mismatch samples for the trim. None is from an extracted
-layout.
+Every figure in the last column is from run B, the CI run of ``make check`` on this revision, in
+which ``signoff run signoff/ascwakedriver.toml`` simulates the whole macro at the five corners with
+the output stage and the DAC extracted from their layout and the other blocks as schematics with
+estimated wire loads, and with 20 fixed-seed mismatch samples where a row asks for them.
 
 The change to the plan
 ----------------------
 
-In power-down the plate of Cc on the M6 side (vc) is pulled to VSS by a long-channel NMOS, and S2 is
+In power-down the plate of Cc on the M6 side (vc) is pulled to VSS by a current-limited clamp, and S2 is
 two PMOS in series, one gated by rst_n and one by en_n, so that S2 is open in power-down. Both plates
 of Cc then start each wake at 0 V, and the MPB and MB diodes, not the DAC current through MBm, charge
 it. The price is a kick of the QFG node early in the wake, while the stage is still in class A. The
@@ -33,27 +34,27 @@ Findings
      - Failing case
      - Severity
      - Fix, or the reason for none
-     - Covered by (run A, schematic)
+     - Covered by (run B, core extracted)
    * - R1
      - At ss_cold and code 0 the DAC could not move the 1.8 V x Cc of wake charge through MSW
        before WAKE fell, so the QFG node was stored low and the stage fell to class B.
      - breaks the design
      - Superseded by the change: the replica diodes charge Cc. The plan's budget (Cc at most 0.6 pF,
        I_DAC(0) at least 5 uA) no longer binds. Cc is 0.6 pF and I_DAC(0) is 4 uA.
-     - wake bench, codes 0, 8 and 15: vbq_err_mv 0.34 mV at WAKE fall (ss_hot, code 0)
+     - wake bench, codes 0, 8 and 15: vbq_err_mv 0.37 mV at WAKE fall (ss_hot)
    * - R2
      - A pseudo-resistor with gate and well on vbq conducts as a forward device when the QFG node
        rises, rectifies the signal and shifts the quiescent current by 18 % at ff_hot.
      - degrades margin
      - MPR is two PMOS in anti-series, each with gate and well on its own source.
-     - thd bench: -89.4 dB worst (ff_cold); wakerange bench: 2.5 % worst shift
+     - thd bench: -90.1 dB worst (ff_cold); wakerange bench: 2.6 % worst shift
    * - R3
      - With the plate on v1 during the wake, Cc stores the load current, and a wake below
        VREF - Iq x Rf leaves M7 unable to reach 0.2 V.
      - breaks the design
      - Replica-referenced reset: S2 holds the plate at vbp and MSW holds the QFG node at vbq.
-     - wakerange bench: iq_shift_pct 2.5 % worst (ss_cold, own row, at most 10 %);
-       vout_err_mv 3.2 mV worst at the extremes (ff_hot)
+     - wakerange bench: iq_shift_pct 2.6 % worst (ff_cold, own row, at most 10 %);
+       vout_err_mv 3.2 mV worst at the extremes
    * - R4
      - On EN falling, the v1 clamp couples about +0.7 V onto the QFG node before vbq is pulled down,
        and M7 pulls VOUT toward VSS with about 1 mA.
@@ -63,7 +64,7 @@ Findings
        and VOUT is left at high impedance, so the ADC must stop sampling before EN falls. No fix:
        the kick is the v1 swing times Cm over Cm plus the load.
      - supply bench: rst 6.7 ns ahead of en worst (ff_cold, own row at least 3 ns); vout_kick_mv
-       215 to 296 mV (printed, no row)
+       205 to 280 mV (printed, no row)
    * - R5
      - EN without WAKE released a QFG node at 0 V, and the fall of v1 left M7 off until the next
        power-down.
@@ -71,20 +72,20 @@ Findings
      - An SR latch, reset while EN is low, holds rst high until WAKE has been high, so EN alone gives
        a working class-A stage.
      - wakerange bench, EN without WAKE: nopulse_settled 1 at every corner, 48 to 49 uA;
-       own row phase_margin_class_a: 57.6 deg worst (ff_hot, code 0). The planted logic fault is
+       own row phase_margin_class_a: 66.6 deg worst (ff_hot, code 0). The planted logic fault is
        not written yet.
    * - R6
      - A light VREF divider and an IBIAS source returned to VDD were counted as the macro's current.
      - breaks a row as measured
      - VDD and VDDO are read through 0 V sense sources; the divider and IBIAS hang from a separate
        bench supply.
-     - supply bench: 136.9 uA active (tt), 0.003 uA power-down (ff_hot)
+     - supply bench: 137.0 uA active (tt), 0.006 uA power-down (ff_hot)
    * - R7
      - At 55 deg the loop settles in 0.84 us at ss_hot, and near 67 deg the second ringing extremum
        makes the settling time jump.
      - degrades margin
-     - Rz 4 kohm and Cm 2.3 pF, with about 31 uA at code 0.
-     - loop bench: 72.9 deg worst (ff_hot, code 0); step bench: 0.34 us worst (ss_hot)
+     - Cm 2.3 pF, with about 31 uA at code 0, and Rz 8 kohm since C5.
+     - loop bench: 82.4 deg worst (ff_hot, code 0); step bench: 0.40 us worst (ss_hot)
    * - R8
      - With inn on the mirror's output side the loop is positive and the output latches.
      - breaks the design
@@ -94,39 +95,59 @@ Findings
      - A v1 error at WAKE fall is stored in Cc (10 mV gives about 6 % of Iq).
      - degrades
      - Removed with R3, since Cc stores vbp - vbq.
-     - trim rows: 58.1 to 61.7 uA over corners and 20 samples
+     - trim rows: 58.2 to 61.8 uA over corners and 20 samples
    * - S1
      - Cc charges at only half of I_DAC, since MB takes an equal share, so at ss_cold and code 0 the
        QFG bias is not settled when WAKE falls.
      - breaks the design
      - Fixed by the change: the replica diodes charge Cc from a plate at VSS. Own rows on the errors
        of both plates at WAKE fall.
-     - wake bench: QFG node 0.43 mV and plate 1.03 mV from their settled values (ss_hot, code 0,
-       own rows at most 2 mV)
+     - wake bench: QFG node 0.46 mV and plate 1.14 mV from their settled values (ss_hot, own rows
+       at most 2 mV)
    * - C1
      - If rst were ever low with EN low, S1 would join v1 (at VDDO) to the plate (at VSS), drawing
        about 0.2 mA in power-down, and a later EN without WAKE would start with 0 V on Cc.
      - breaks two rows in that sequence
      - The wake latch is reset while EN is low, so WAKE cannot lower rst in power-down. S1 keeps a
        single switch, since a series en_n device would add resistance in the QFG path.
-     - wakerange bench, WAKE pulse in power-down: 0.008 uA worst (ss_cold, own row at most 1 uA)
+     - wakerange bench, WAKE pulse in power-down: 0.012 uA worst (ss_cold, own row at most 1 uA)
    * - C2
      - A 1u/2u plate clamp pulled vc down in 12 to 19 ns and drove the QFG node to -0.64 V at ff,
        forward-biasing MSW's drain and MPR's well.
      - degrades margin
-     - The clamp is 0.5u/20u, so the plate falls over about 200 ns.
-     - supply bench: QFG minimum -0.041 V (ff_cold, own row at least -0.1 V)
+     - The clamp was made 0.5u/20u, so the plate fell over about 200 ns. Since C6 it is a short
+       NMOS behind a 150 kohm rppd, which limits the current in the same way.
+     - supply bench: QFG minimum -0.059 V (ff_hot, own row at least -0.1 V)
    * - C3
      - With about 22 uA at code 0 and Rz 1.5 kohm the phase margin was 60 deg at ss_cold.
      - degrades margin
      - Rz 4 kohm, Cm 2.3 pF, and a DAC base of 4 uA, which gives about 31 uA at code 0.
-     - loop bench: 72.9 deg worst (ff_hot, code 0)
+     - loop bench: 82.4 deg worst (ff_hot, code 0)
    * - C4
      - EN without WAKE at code 0 left a class-A sink of about 18 uA with 46 deg of phase margin.
      - breaks the plan's promise for that mode
      - Fixed with C3: the class-A current at code 0 is about 31 uA.
-     - own row phase_margin_class_a: 57.6 deg worst (ff_hot, code 0). No bench steps the output in
+     - own row phase_margin_class_a: 66.6 deg worst (ff_hot, code 0). No bench steps the output in
        class A, so its settling time there is not measured.
+   * - C5
+     - Class-A margin. With EN and no WAKE pulse, M6 alone drives the load, and the phase margin was
+       57.6 deg at ff_hot and code 0 on the schematic, 2.6 deg above its floor before the layout
+       added capacitance at v1, vz and vout.
+     - degrades margin, may break the row once extracted
+     - Rz from 4 to 8 kohm, which moves the Miller zero down to about 13 MHz and keeps the crossing
+       near 4 MHz (failure note on the class-A margin).
+     - loop bench with the core extracted: 66.6 deg worst (ff_hot, code 0, own row at least
+       55 deg); 71.0 deg worst over 20 samples at tt; step bench 0.40 us worst (ss_hot)
+   * - C6
+     - Wake entry below VSS. The EN rise kicked qfg, the Cc plate and vbq to -0.35, -0.43 and
+       -0.28 V at ff_cold before the DAC current took hold, forward-biasing the N+ junctions and
+       MPR's n-wells.
+     - degrades
+     - The long plate clamp dumped its channel charge onto vc. It is now a 0.5/0.45 um NMOS behind a
+       150 kohm rppd, and the DAC switches are 0.5 um wide to halve their gate kick onto vbq
+       (failure notes on the plate clamp and the DAC switches).
+     - wake bench, lowest of qfg, vc and vbq over the EN rise at codes 0, 8 and 15: -0.043 V worst
+       (ff_cold, own row wake_entry at least -0.1 V)
 
 The reviewer of the change also worked these cases and found them to hold: the wake kick and the
 wake time at every corner and code, a wake with the output far from mid-rail, the race between S1

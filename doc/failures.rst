@@ -62,3 +62,40 @@ QFG node and the VDDO current saved. A fourfold stronger v1 clamp turned M6 off 
 nanoseconds but left the kick unchanged, because it is the 0.9 V rise of v1 coupled through Cm into
 the 5 pF load while both output devices are already off. The kick stays, and VOUT is high-impedance
 from then on.
+
+Class-A phase margin set by the Miller zero
+-------------------------------------------
+
+With EN and no WAKE pulse the QFG node stays on vbq, so M7 is a fixed current sink and M6 alone drives
+the 5 pF load. The output pole then sits at roughly half its class-AB frequency, and with Rz at
+4 kohm the left-half-plane zero was too high to help. The loop bench gave 57.6 degrees at ff_hot and
+code 0 in that state, 2.6 degrees above the row. A scratch sweep of Rz (2.6 to 8 kohm) and Cm (2.3 to
+3.7 pF) at the five corners showed two ways out. A larger Cm lowers the crossing: Cm at 3 pF with Rz
+at 5.7 kohm gave 68.5 degrees, but the step bench then settled in 0.51 us at ss_hot. Moving the zero down to about
+13 MHz with Rz at 8 kohm (30 um of rppd) kept the crossing near 4 MHz and gave 66.4 degrees in class A
+and 82.7 degrees in class AB at ff_hot and code 0, with settling at 0.40 us at ss_hot. Rz is 8 kohm.
+What sets the class-A margin is M6's transconductance at the code-0 current against the load, so the
+code-0 current must not be lowered without moving the zero again.
+
+The plate clamp kicked both plates below VSS at wake
+----------------------------------------------------
+
+As EN rose, the QFG node, the Cc plate and vbq fell to -0.33, -0.42 and -0.27 V at ff_cold and code 0
+(scratch copy of the wake bench with the nodes saved) within the 1 ns edge of en_n, before any bias
+current flowed. The cause was the plate clamp, a 0.5/20 um NMOS. Its 10 um2 channel dumped about
+65 fC onto vc as it turned off, and Cc carried the step onto the QFG node and MSW onto vbq. The clamp
+is now a 0.5/0.45 um NMOS in series with a folded rppd. The resistor limits the plate current in
+power-down, as the long channel did. At 100 kohm the QFG node reached -0.16 V at ff_hot as the plate
+fell (supply bench, scratch copy), because MSW and the vbq pull-down must carry that current from VSS.
+At 150 kohm (six 50 um segments) it reaches -0.06 V, and the wake entry stays above -0.03 V on both
+plates.
+
+The DAC switch gates kicked vbq at wake
+---------------------------------------
+
+With the plate clamp mended, vbq still fell to -0.091 V at ff_cold and code 15 as EN rose (wake
+bench). Each unit switch's gate falls by the full supply as its bit is enabled, and its overlap
+capacitance pulls vbq down by about 2.7 mV a unit before the DAC current arrives. The switches
+carry 0.5 uA behind a cascode and need no width, so they are now 0.5/0.45 um instead of 1/0.45 um,
+which gave -0.062 V in the same bench. A later release of the vbq pull-down would remove the rest,
+but it needs a new enable phase, so it was not done.

@@ -13,8 +13,9 @@ XMBm vbp vbq vss vss sg13_hv_nmos w=6u l=1u ng=1
 XMPB vbp vbp vddo vddo sg13_hv_pmos w=10u l=1u ng=1
 
 * coupling capacitor
-* 0.6 pF against about 115 fF of M7 gate and switch junctions gives a coupling near 0.84; more slows the wake at code 0
-XCc vc qfg cap_cmim w=20u l=20u
+* 0.6 pF against about 115 fF of M7 gate and switch junctions gives a coupling near 0.84; more slows the wake at code 0.
+* qfg takes the top plate, so that the bottom plate's substrate capacitance loads the driven vc instead.
+XCc qfg vc cap_cmim w=20u l=20u
 
 * pseudo-resistor
 * two cut-off PMOS in anti-series, each with gate and well on its own source, so either sign of qfg - vbq sees one off device
@@ -31,21 +32,16 @@ XS2a vc rst_n s2mid vddo sg13_hv_pmos w=2u l=0.45u ng=1
 XS2b s2mid en_n vbp vddo sg13_hv_pmos w=2u l=0.45u ng=1
 
 * Miller compensation
-* 2.3 pF sets a loop crossing near 4 MHz; Rz of 4 kohm puts the zero in the left half-plane near 17 MHz, for 70 degrees at code 0
-XRz v1 vz vss rppd w=1u l=15u b=0
+* 2.3 pF sets a loop crossing near 4 MHz. Rz of 8 kohm puts the zero near 13 MHz, where the class-A stage
+* (M6 alone driving the load) still needs it, for 66 degrees there and over 80 in class AB at code 0.
+XRz v1 vz vss rppd w=1u l=30u b=0
 XCm vz vout cap_cmim w=39u l=39u
 
 * power-down clamps
 * v1 to VDDO turns M6 off within a few ns; the plate goes to VSS so that the wake charges Cc from two diodes instead of from I_DAC
 XMCv1 v1 en vddo vddo sg13_hv_pmos w=4u l=0.45u ng=1
-* about 30 uA at most, so the plate falls over some 200 ns and MSW holds qfg above -0.1 V meanwhile
-XMCvc vc en_n vss vss sg13_hv_nmos w=0.5u l=20u ng=1
-
-* wire loads
-Cwqfg qfg vss 5f
-Cwvc vc vss 5f
-Cwvbp vbp vss 5f
-Cwvz vz vss 5f
-Cws2 s2mid vss 5f
-Cwpr prmid vss 5f
+* A short switch and a 150 kohm rppd fold limit the plate current to about 20 uA, so MSW holds qfg above
+* -0.1 V as the plate falls. A long-channel clamp dumped its channel charge onto the plate at wake.
+XMCvc vc_clamp en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XRcvc vc vc_clamp vss rppd w=0.5u l=50u b=5
 .ends ascwd_out

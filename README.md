@@ -35,8 +35,8 @@ temperature range is -20 to 85 C.
 | `ascwakedriver` | top level, wires the leaves and carries the estimated wire loads between blocks |
 | `ascwd_fb` | Rin and Rf, 20 kohm rppd each |
 | `ascwd_ota` | NMOS pair, PMOS mirror, 15 uA NMOS tail |
-| `ascwd_out` | M6, M7, replicas MB, MBm and MPB, Cc, S1, S2, MSW, pseudo-resistor MPR, Cm with Rz, power-down clamps |
-| `ascwd_dac` | cascoded PMOS units of 0.5 uA: a base of 8 units and bits of 1, 2, 4 and 8 units into vbq, with bit switches and the vbq pull-down |
+| `ascwd_out` | M6, M7, replicas MB, MBm and MPB, Cc, S1, S2, MSW, pseudo-resistor MPR, Cm with Rz, power-down clamps (drawn) |
+| `ascwd_dac` | 23 cascoded PMOS units of 0.5 uA, each with its own switch: a base of 8 units and bits of 1, 2, 4 and 8 units into vbq, and the vbq pull-down (drawn) |
 | `ascwd_bias` | cascoded NMOS mirror on IBIAS, the PMOS reference for the DAC, power-down clamps |
 | `ascwd_enable` | HV CMOS gates, the wake latch and an RC delay that orders rst ahead of the clamps |
 
@@ -62,17 +62,17 @@ stage works in class A: MSW holds the QFG node at vbq, the gate voltage of the r
 the DAC current, and S2 holds the other plate of Cc at vbp, the gate voltage of the PMOS replica MPB.
 Cc thus stores the quiescent difference of the two replicas whatever the output is doing. When WAKE
 falls, MSW and S2 open and S1 joins the plate to v1, so v1 and the QFG node move together and the
-stage works in class AB. The output is within 0.1 % of its final value at most 0.55 us after EN rises
-(run A).
+stage works in class AB. The output is within 0.1 % of its final value at most 0.59 us after EN rises
+(run B).
 
-Lower EN to power down. The enable network raises rst 6.7 to 11.1 ns (run A) before it sets the clamps,
+Lower EN to power down. The enable network raises rst 6.7 to 11.1 ns (run B) before it sets the clamps,
 so S1 opens and MSW closes before v1 is pulled to VDDO. Then the bias lines are clamped, vbq is pulled
-to VSS, and the plate of Cc is pulled slowly to VSS, so both plates of Cc start the next wake at 0 V
-and the two replica diodes, not the DAC current, charge it. VOUT is left at high impedance, so it
-follows VIN through Rf and Rin and carries a kick of 0.22 to 0.30 V (run A) from v1 through Cm. Open
-the ADC's sampling switch before EN falls.
+to VSS, and the plate of Cc is pulled to VSS through a 150 kohm rppd, so both plates of Cc start the
+next wake at 0 V and the two replica diodes, not the DAC current, charge it. VOUT is left at high
+impedance, so it follows VIN through Rf and Rin and carries a kick of 0.21 to 0.28 V (run B) from v1
+through Cm. Open the ADC's sampling switch before EN falls.
 
-EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run A, code 8), still
+EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run B, code 8), still
 settled. A WAKE pulse while EN is low does nothing, because the wake latch is held reset. A new code
 takes effect at the next wake.
 
@@ -82,60 +82,101 @@ trial. It ends by keeping whichever of the final code and the code above it land
 
 ## Results
 
-Every figure below is from run A, the CI run of `make check` on this revision, in which
-`signoff run signoff/ascwakedriver.toml` simulates the schematic netlists with estimated wire loads
-(5 fF inside a block, 20 fF between blocks, 50 fF on VOUT) at the five corners of
-`signoff/corners.limits.toml`, with 20 fixed-seed mismatch samples for the trim. Nothing is drawn yet,
-so no figure comes from an extracted layout, and there is no model yet.
+Every figure below is from run B, the CI run of `make check` on this revision. In it
+`signoff run signoff/ascwakedriver.toml` simulates the whole macro at the five corners of
+`signoff/corners.limits.toml`, with the output stage and the DAC extracted from their layout
+(capacitance only) and the other blocks as schematics with estimated wire loads (5 fF inside a block,
+20 fF between blocks, 50 fF on VOUT). Rows with samples use 20 fixed-seed mismatch samples at the
+typical corner. `signoff run signoff/core.toml` judges the drawn cells alone. There is no model yet,
+so no figure comes from one.
 
-| Row | Limit | Worst (run A, schematic) | Where |
-|---|---|---|---|
-| Duty cycle error, typical corner | at most 0.1 % | 0.0002 % | tt |
-| Duty cycle error, every corner | at most 0.1 % | 0.0002 % | ff_cold |
-| Step settling to 0.1 %, 0.5 V into 5 pF, codes 0 and 15 | at most 1.0 us | 0.34 us | ss_hot |
-| Wake, EN rising to 0.1 % of final | at most 3 us (stretch 1.5 us) | 0.55 us | ss_hot |
-| Phase margin, codes 0 and 15 | at least 55 deg | 72.9 deg | ff_hot, code 0 |
-| Output-stage current after trim | 54 to 66 uA | 58.1 to 61.7 uA | corners |
-| Output-stage current after trim, 20 samples | 54 to 66 uA | 58.3 to 61.7 uA | tt |
-| Output-stage current before trim (code 8) | printed | 61.3 to 65.9 uA (corners), 57.6 to 67.5 uA (samples) | |
-| Active supply current, code 15 | at most 220 uA | 136.9 uA | tt |
-| Power-down supply current | at most 1 uA | 0.003 uA | ff_hot |
-| Gain error, 0.2 V to 2.77 V | at most 1 % | 0.21 % | ss_hot |
-| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | -89.4 dB | ff_cold |
-| Model settling against the extracted core | within 15 % | not built | |
+| Row | Limit | Worst (run B) | Where | Netlist |
+|---|---|---|---|---|
+| Duty cycle error, typical corner | at most 0.1 % | 0.0002 % | tt | core extracted |
+| Duty cycle error, every corner | at most 0.1 % | 0.0002 % | ff_cold | core extracted |
+| Step settling to 0.1 %, 0.5 V into 5 pF, codes 0 and 15 | at most 1.0 us | 0.40 us | ss_hot | core extracted |
+| Wake, EN rising to 0.1 % of final | at most 3 us (stretch 1.5 us) | 0.59 us | ss_hot | core extracted |
+| Phase margin, codes 0 and 15 | at least 55 deg | 82.4 deg | ff_hot, code 0 | core extracted |
+| Output-stage current after trim | 54 to 66 uA | 58.2 to 61.7 uA | corners | core extracted |
+| Output-stage current after trim, 20 samples | 54 to 66 uA | 58.4 to 61.8 uA | tt | core extracted |
+| Output-stage current before trim (code 8) | printed | 61.4 to 66.0 uA (corners), 60.2 to 66.3 uA (samples) | | core extracted |
+| Active supply current, code 15 | at most 220 uA | 137.0 uA | tt | core extracted |
+| Power-down supply current | at most 1 uA | 0.006 uA | ff_hot | core extracted |
+| Gain error, 0.2 V to 2.77 V | at most 1 % | 0.21 % | ss_hot | core extracted |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | -90.1 dB | ff_cold | core extracted |
+| Model settling against the extracted core | within 15 % | not built | | |
 
 The project adds its own rows, from the same run:
 
-| Row | Limit | Worst (run A, schematic) | Where |
-|---|---|---|---|
-| Quiescent-current shift after a wake at 0.2 V or VDD - 0.2 V | at most 10 % | 2.5 % | ss_cold |
-| QFG node against settled vbq at WAKE fall | at most 2 mV | 0.43 mV | ss_hot, code 0 |
-| Cc plate against settled vbp at WAKE fall | at most 2 mV | 1.03 mV | ss_hot, code 0 |
-| Supply current with a WAKE pulse in power-down | at most 1 uA | 0.008 uA | ss_cold |
-| Lowest QFG voltage at power-down entry | at least -0.1 V | -0.041 V | ff_cold |
-| rst ahead of en as EN falls | at least 3 ns | 6.7 ns | ff_cold |
-| Phase margin in class A (EN without WAKE), codes 0 and 15 | at least 55 deg | 57.6 deg | ff_hot, code 0 |
+| Row | Limit | Worst (run B) | Where | Netlist |
+|---|---|---|---|---|
+| Quiescent-current shift after a wake at 0.2 V or VDD - 0.2 V | at most 10 % | 2.6 % | ff_cold | core extracted |
+| QFG node against settled vbq at WAKE fall | at most 2 mV | 0.46 mV | ss_hot | core extracted |
+| Cc plate against settled vbp at WAKE fall | at most 2 mV | 1.14 mV | ss_hot | core extracted |
+| Lowest of qfg, vc and vbq as EN rises | at least -0.1 V | -0.043 V | ff_cold | core extracted |
+| Supply current with a WAKE pulse in power-down | at most 1 uA | 0.012 uA | ss_cold | core extracted |
+| Lowest QFG voltage at power-down entry | at least -0.1 V | -0.059 V | ff_hot | core extracted |
+| rst ahead of en as EN falls | at least 3 ns | 6.7 ns | ff_cold | core extracted |
+| Phase margin in class A (EN without WAKE), codes 0 and 15 | at least 55 deg | 66.6 deg | ff_hot, code 0 | core extracted |
+| Class-A phase margin at code 0, 20 samples | at least 55 deg | 71.0 deg | tt | core extracted |
+| Step settling, 20 samples | at most 1.0 us | 0.33 us | tt | core extracted |
+| QFG node and Cc plate at WAKE fall, 20 samples | at most 2 mV | 0.07 and 0.16 mV | tt | core extracted |
+| Output offset sigma, VOUT - VREF with VIN at VREF, code 8, 20 samples (stretch) | at most 5 mV | 5.49 mV, missed | tt | core extracted |
+| DAC step between adjacent codes, DAC alone (`signoff/core.toml`) | at least 0.25 uA | 0.4999 uA | ff_hot | extracted |
+| M7 current over DAC current in class A, stage alone (`signoff/core.toml`) | 5.5 to 13 | 6.36 to 6.69 | ss_hot, ff_cold | extracted |
+| Area of ascwd_out and ascwd_dac | at most 3600 and 1400 um2 | 3403 and 1289 um2 | | layout |
+
+The specification sets no limit on the output offset, so its row is a stretch row that is printed and
+gates nothing. The offset is that of the first stage, about 2.8 mV sigma at its input, doubled by the
+noise gain of the feedback network. `doc/crossings.rst` holds the figures of the crossings that the
+five corners leave out.
 
 ## Using the repository
 
 You need the sign-off command `signoff`, which the project does not ship. It runs the benches at every
 corner and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. You also
-need ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, and Python 3.11 with the packages
-in `requirements.txt`.
+need ngspice 45 with the IHP SG13G2 OSDI models and KLayout's PCell library under `$PDK_ROOT`, and
+Python 3.11 with the packages in `requirements.txt` (the `klayout` package draws and measures the
+layout).
 
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: one duty cycle of the whole macro at the typical corner |
-| `make check` | the Python tests, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make layout` | draws ascwd_out and ascwd_dac into build/layout and prints the two kit rules that they are drawn to |
+| `make check` | the Python tests, then the layout and `signoff run` on every configuration in `signoff/`, then the open items |
+| `make crossings` | the shortest benches at the eight crossings outside the locked corners, outside CI, written to `doc/crossings_figures.rst` |
 
-`.ci/run` installs the Python packages and runs `make check`. The benches are plain ngspice decks in
-`bench/`, and `signoff sim signoff/ascwakedriver.toml BENCH --corner tt` runs one of them while you
-design.
+`.ci/run` installs the Python packages, builds the layout and runs `make check`. The benches are plain
+ngspice decks in `bench/`, and `signoff sim signoff/ascwakedriver.toml BENCH --corner tt` runs one of
+them while you design. `layout/picture.py` redraws `doc/layout.png` from the built GDS files.
+
+## Layout
+
+`layout/core.py` places the kit's PCells and draws straight Metal1 to Metal3 straps, and
+`signoff run signoff/core.toml` passes DRC and LVS on both cells and extracts them. In ascwd_out, M7
+shares one row of 6 um fingers with its replicas MB and MBm in the centre, and M6 one row of 10 um
+fingers with MPB in the centre, each row with a dummy finger at both ends. MPRa and MPRb sit in n-wells
+of their own, tied to their own sources. Cc (0.6 pF) has qfg on its top plate, so that the bottom
+plate's substrate capacitance loads the driven plate. The DAC's 23 units form a 3 by 9 common-centroid
+array inside a ring of dummy units, point-symmetric about the bit-0 unit, so every group's centroid lies
+on the array centre.
+
+![Layout of ascwd_out and ascwd_dac, drawn by layout/picture.py from the built GDS files](doc/layout.png)
+
+| Cell | Size | Largest N+ to substrate tie (LU.b) | Smallest space beside a wide line |
+|---|---|---|---|
+| ascwd_out | 65.2 x 52.2 um | 9.2 um | 0.60 um on Metal1, 3.8 um on Metal5 |
+| ascwd_dac | 29.1 x 44.2 um | 1.9 um | 1.01 um on Metal1 |
+
+The rule figures are measured on the drawn GDS by `ascwd.layoutrules`, which `layout/core.py` runs.
+Magic gives each rppd body a net of its own, so the body capacitance of Rz and of the plate clamp
+resistor (about 5 and 22 fF) is not in the extracted netlist.
 
 ## Status
 
-The whole macro works at every corner on the schematic. The drawn core, the Verilog-A model with its
-trim yield, the planted faults and the datasheet are not built yet, and each stands in
-`signoff/pending` with its reason. `doc/design_review.rst` holds the design review and
-`doc/failures.rst` the failures met on the way.
+The whole macro meets every locked row at the five corners with its core drawn and extracted, except
+the model's, and the drawn core signs off alone. The Verilog-A model with its trim yield, two of the
+planted faults and the datasheet are not built yet, and each stands in `signoff/pending` with its
+reason. `doc/design_review.rst` holds the design review, `doc/failures.rst` the failures met on the
+way and `doc/crossings.rst` the crossings.
