@@ -69,13 +69,13 @@ Class-A phase margin set by the Miller zero
 With EN and no WAKE pulse the QFG node stays on vbq, so M7 is a fixed current sink and M6 alone drives
 the 5 pF load. The output pole then sits at roughly half its class-AB frequency, and with Rz at
 4 kohm the left-half-plane zero was too high to help. The loop bench gave 57.6 degrees at ff_hot and
-code 0 in that state, 2.6 degrees above the row. A scratch sweep of Rz (2.6 to 8 kohm) and Cm (2.3 to
-3.7 pF) at the five corners showed two ways out. A larger Cm lowers the crossing: Cm at 3 pF with Rz
-at 5.7 kohm gave 68.5 degrees, but the step bench then settled in 0.51 us at ss_hot. Moving the zero down to about
-13 MHz with Rz at 8 kohm (30 um of rppd) kept the crossing near 4 MHz and gave 66.4 degrees in class A
-and 82.7 degrees in class AB at ff_hot and code 0, with settling at 0.40 us at ss_hot. Rz is 8 kohm.
-What sets the class-A margin is M6's transconductance at the code-0 current against the load, so the
-code-0 current must not be lowered without moving the zero again.
+code 0 in that state (run A), 2.6 degrees above the row. A scratch sweep of Rz (2.6 to 8 kohm) and
+Cm (2.3 to 3.7 pF) at the five corners showed two ways out. A larger Cm lowers the crossing: Cm at
+3 pF with Rz at 5.7 kohm gave 68.5 degrees, but the step bench then settled in 0.51 us at ss_hot.
+Moving the zero down to about 13 MHz with Rz at 8 kohm (30 um of rppd) kept the crossing near 4 MHz
+and gave 66.4 degrees in class A and 82.7 degrees in class AB at ff_hot and code 0, with settling at
+0.40 us at ss_hot. Rz is 8 kohm. What sets the class-A margin is M6's transconductance at the code-0
+current against the load, so the code-0 current must not be lowered without moving the zero again.
 
 The plate clamp kicked both plates below VSS at wake
 ----------------------------------------------------

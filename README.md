@@ -169,7 +169,8 @@ on the array centre.
 | ascwd_out | 65.2 x 52.2 um | 9.2 um | 0.60 um on Metal1, 3.8 um on Metal5 |
 | ascwd_dac | 29.1 x 44.2 um | 1.9 um | 1.01 um on Metal1 |
 
-The rule figures are measured on the drawn GDS by `ascwd.layoutrules`, which `layout/core.py` runs.
+The rule figures are from run B, measured on the drawn GDS by `ascwd.layoutrules`, which
+`layout/core.py` runs.
 Magic gives each rppd body a net of its own, so the body capacitance of Rz and of the plate clamp
 resistor (about 5 and 22 fF) is not in the extracted netlist.
 
