@@ -7,14 +7,13 @@ Vvdd vdd 0 {vdd}
 Ven_n en_n_src 0 0
 Ren_n en_n_src en_n 100
 
-* reference branch as the bias block draws it, 20 units on a 10 uA sink
+* copy the bias block's reference branch and cascode bias
+* The core configuration judges drawn cells alone, so the undrawn bias block can't be instanced here.
 Ipbias pbias 0 10u
 Xref_mirror ref_mirror pbias vdd vdd sg13_hv_pmos w=20u l=4u ng=20
 Xref_cascode pbias pcas ref_mirror vdd sg13_hv_pmos w=20u l=1u ng=20
-
-* cascode bias as the bias block draws it
 Ipcas pcas 0 10u
-Rpcas_top vdd pcas_top 12.5k
+Xpcas_top vdd pcas_top 0 rppd w=0.5u l=24u b=0
 Xpcas pcas pcas pcas_top vdd sg13_hv_pmos w=1u l=1u
 
 * bit enables, low for a set bit
