@@ -6,9 +6,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RUN ?= D
+CURVES_RUN ?= E
 CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: sim test layout signoff check crossings clean
+.PHONY: sim test layout model signoff check datasheet crossings clean
 
 # main job: one duty cycle of the whole macro at the typical corner
 sim:
@@ -21,8 +23,15 @@ test:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py
 
+# behavioural model, compiled to build/model
+model: build/model/ascwakedriver.osdi
+
+build/model/ascwakedriver.osdi: model/ascwakedriver.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # every configuration, whole, then the open items
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -32,6 +41,13 @@ signoff: layout
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "none"
 
 check: test signoff
+
+# typical curves and the characteristics table, from the values that make check left
+# The model runs second because --out empties its folder first.
+datasheet: layout model
+	signoff sim doc/curves.toml curve_wake curve_loop noise --corner tt --out build/datasheet
+	signoff sim signoff/ascwakedriver.toml model --corner ss_hot,ff_cold --out build/datasheet/model
+	$(PYTHON) doc/datasheet.py --run $(RUN) --curves-run $(CURVES_RUN)
 
 # shortest benches at the crossings that the five corners leave out, outside CI
 crossings: layout

@@ -4,20 +4,16 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from ascwd import spice
 
-OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|undefined parameter|"
-    r"unable to open|cannot open|too (few|many) parameters|no such command|could not find|unknown subckt|"
-    r"transient op started", re.I)
+
 FIGURE_LINE = re.compile(r"(?m)^\s*iq_ua\s*=\s*(\S*)")
 
 
-class TrialError(RuntimeError):
+class TrialError(spice.SimulationError):
     pass
 
 
@@ -44,17 +40,6 @@ def search(measure, target=60.0, bits=4):
     return code, current(code), trials
 
 
-def write_spiceinit(folder, root):
-    kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    if not os.environ.get("PDK_ROOT") or not kit.is_dir():
-        raise TrialError(f"no OSDI models at {kit}; is PDK_ROOT set?")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}.osdi" for name in OSDI_MODELS]
-
-    # let the fragment include bench files by their project paths
-    lines.append(f"setcs sourcepath = ( $sourcepath {root} )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def subcircuits(path):
     return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text().lower()))
 
@@ -76,21 +61,13 @@ def deck_text(code, header, netlist, macro, fragment):
 def run_trial(code, folder, header, netlist, macro, fragment):
     """The output stage current in uA of one ngspice run at code."""
     deck = folder / f"trim_code{code:02d}.cir"
-    log = folder / f"trim_code{code:02d}.log"
+    log = deck.with_suffix(".log")
     deck.write_text(deck_text(code, header, netlist, macro, fragment))
 
-    # run where the .spiceinit is, and let no other one in
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-
-    # judge the log
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        shown = errors[:10] or text.strip().splitlines()[-5:] or ["(empty log)"]
-        raise TrialError("\n".join([f"ngspice failed at code {code} (exit {done.returncode}), see {log}:", *shown]))
+    try:
+        text = spice.run(deck, folder)
+    except spice.SimulationError as error:
+        raise TrialError(f"at code {code}: {error}") from None
     found = FIGURE_LINE.findall(text)
     if not found:
         raise TrialError(f"ngspice printed no iq_ua at code {code}, see {log}")
@@ -112,16 +89,8 @@ def main(arguments=None):
     sys.stdout.reconfigure(line_buffering=True)
 
     # gather the corner's files
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"trim: error: {', '.join(missing)} not set")
-    header, netlist = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     macro, fragment = Path(options.macro).resolve(), Path(options.fragment).resolve()
-    for path in (header, netlist, macro, fragment):
-        if not path.is_file():
-            sys.exit(f"trim: error: no file {path}")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = spice.command_files("trim", macro, fragment)
     corner, seed = os.environ.get("SIGNOFF_CORNER", "unnamed"), os.environ.get("SIGNOFF_SEED") or "none"
     print(f"trim at corner {corner}, mismatch seed {seed}, target {options.target:g} uA")
 
@@ -132,9 +101,9 @@ def main(arguments=None):
 
     # search, stopping at the first failed run
     try:
-        write_spiceinit(folder, Path.cwd())
+        spice.write_spiceinit(folder, Path.cwd())
         code, current, trials = search(measure, options.target)
-    except (TrialError, OSError) as error:
+    except (spice.SimulationError, OSError) as error:
         sys.exit(f"trim: error: {error}")
     print(f"iq_untrimmed_ua = {trials[8]:.6g}")
     print(f"iq_ua = {current:.6g}")

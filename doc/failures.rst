@@ -99,3 +99,26 @@ capacitance pulls vbq down by about 2.7 mV a unit before the DAC current arrives
 carry 0.5 uA behind a cascode and need no width, so they are now 0.5/0.45 um instead of 1/0.45 um,
 which gave -0.062 V in the same bench. A later release of the vbq pull-down would remove the rest,
 but it needs a new enable phase, so it was not done.
+
+Model drew a standing current in its output pair
+------------------------------------------------
+
+The first model split the output pair's drive into a push and a pull current with a fixed rounding
+term, so each carried about 1.6 % of imax at rest. On top of the stage's own quiescent current, that
+added 6.5 uA to the model's VDDO current at tt (5.4 uA at ss_hot, 7.8 uA at ff_cold), which read 67.8 uA
+at code 8 against 61.2 uA from the fitted ratio and DAC current. The trim on the model then chose codes
+about two below those of the transistors. The push and pull currents now share the drive so that their
+product stays the square of the quiescent current, the class-AB law of the QFG stage, and the VDDO
+current at rest is the quiescent current alone. These figures are from the model, with its parameters
+fitted by the model bench at each corner in development runs.
+
+Stage fit stopped on a DAC that does not rise with the code
+-----------------------------------------------------------
+
+The model bench's stage run looked for the v1 balance at each code in a window just above the last
+code's, and the fits read values at 60 uA by interpolating over the codes in their own order. With the
+planted fault of six units on bit 1, code 4 carries less current than code 3, so the balance left the
+window and the bench stopped with an ngspice error instead of printing a trim yield. The run now
+sweeps the whole range coarsely at every code, and the fits sort by current and by vbq. With the fault
+applied to a copy, the model bench at tt, ss_hot and ff_cold (core extracted) prints a trim yield of
+16.6 to 63.6 %, which the trim_yield row catches.

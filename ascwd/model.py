@@ -1,0 +1,178 @@
+"""Model bench: parameters from block runs, settling against the transistors, trim yield"""
+
+import argparse
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+from ascwd import blocks, fit, settle, spice, trim, trimyield
+
+
+MODEL_OSDI = Path("build/model/ascwakedriver.osdi")
+STEP_DECK = Path("bench/step.sp")
+MACRO = Path("ip/ascwakedriver.spice")
+CODES = (0, 15)
+STIMULUS = re.compile(r"(?i)^\s*(ven|vwake|vin)\s")
+TRAN = re.compile(r"(?im)^\s*tran\s+(.*)$")
+UNITS = {
+    "rin": "ohm", "rf": "ohm", "gm1": "S", "go1": "S", "itail": "A", "c1": "F", "vgs6": "V", "cm": "F", "rz": "ohm",
+    "iqref": "A", "gm2ref": "S", "gm2exp": "1", "go2ref": "S", "go2exp": "1", "c2": "F", "imax": "A", "vsat": "V",
+    "ratio": "1", "ibase": "A", "ibit0": "A", "ibit1": "A", "ibit2": "A", "ibit3": "A", "tbias": "s", "tstore": "s",
+    "idd": "A", "rbias": "ohm",
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def step_stimulus(deck):
+    """The step bench's EN, WAKE and input sources and its tran arguments."""
+    text = Path(deck).read_text()
+    sources = [line for line in text.splitlines() if STIMULUS.match(line)]
+    names = sorted(line.split()[0].lower() for line in sources)
+    if names != ["ven", "vin", "vwake"]:
+        raise BenchError(f"{deck} must hold exactly one Ven, Vwake and Vin source, found {names or 'none'}")
+    runs = set(TRAN.findall(text))
+    if len(runs) != 1:
+        raise BenchError(f"{deck} must run one tran for every code, found {sorted(runs) or 'none'}")
+    return sources, runs.pop().strip()
+
+
+def model_deck(header, card, sources, tran):
+    """A deck that runs the step stimulus on the model at codes 0 and 15."""
+    lines = [
+        "* ascwakedriver model step",
+        f".include {header}",
+        ".include bench/supplies.cir",
+        ".param code = 8",
+        "",
+        "* model in the step bench's fixture",
+        "Rvin vin_drive vin 1k",
+        "Ndut vdd vddo 0 vin vref vout ibias en wake b0 b1 b2 b3 ascwd_model",
+        *card,
+        "Cload vout 0 5p",
+        "",
+        "* step bench stimulus",
+        *sources,
+        ".options method=gear reltol=1e-4",
+        "",
+        ".control",
+    ]
+    for code in CODES:
+        lines += [f"alterparam code = {code}", "reset", f"tran {tran}",
+                  f"write model_step_code{code}.raw v(vin_drive) v(vout)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def transistor_deck(header, netlist, macro, deck):
+    """The step bench on the transistor netlist, writing its raw files under their own names."""
+    body = Path(deck).read_text().splitlines()[1:]
+    body = [line for line in body if not re.match(r"(?i)^\s*\.include\s+ip/", line)]
+    text = "\n".join(body)
+    for code in CODES:
+        text, count = re.subn(rf"\bstep_code{code}\.raw\b", f"transistor_step_code{code}.raw", text)
+        if count != 1:
+            raise BenchError(f"{deck} does not write step_code{code}.raw exactly once")
+    includes = [header, netlist]
+
+    # take the schematic top level unless the netlist already holds it
+    if not trim.subcircuits(macro) <= trim.subcircuits(netlist):
+        includes.append(macro)
+    return "\n".join(["* ascwakedriver transistor step", *[f".include {path}" for path in includes], text]) + "\n"
+
+
+def worst_settling(folder, prefix):
+    """The worst settling time in seconds over both codes' edges."""
+    times = []
+    for code in CODES:
+        path = folder / f"{prefix}_step_code{code}.raw"
+        print(f"{prefix} code {code}:")
+        times += settle.measure_file(path, "vin_drive", "vout", 0.001, 0.1)
+    return settle.worst(times)[0]
+
+
+def settle_error_pct(model, transistor):
+    """The model's settling time against the transistors' as a share of the latter, in percent."""
+    if not (transistor > 0 and model > 0):
+        raise BenchError(f"settling times must be positive, got model {model!r} s and transistors {transistor!r} s")
+    return abs(model - transistor) / transistor * 100
+
+
+def write_parameters(path, parameters):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["name", "value", "unit"])
+        for name, value in parameters.items():
+            writer.writerow([name, f"{value:.6g}", UNITS[name]])
+
+
+def write_samples(path, results):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["sample"] + [f"iq_code{code}_ua" for code in range(16)] + ["trimmed_code", "trimmed_ua"])
+        for number, result in enumerate(results, 1):
+            writer.writerow([number] + [f"{current:.5g}" for current in result["currents"]]
+                            + [result["code"], f"{result['trimmed']:.5g}"])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ascwd.model",
+                                     description="Fit the ascwakedriver model at one corner, compare its step with the transistors and give the trim yield.")
+    parser.add_argument("--samples", type=int, default=500, help="mismatch samples for the trim yield (default 500)")
+    parser.add_argument("--seed", type=int, default=20261, help="seed of the mismatch samples (default 20261)")
+    options = parser.parse_args(arguments)
+    sys.stdout.reconfigure(line_buffering=True)
+
+    # gather the corner's files
+    if not MODEL_OSDI.is_file():
+        sys.exit(f"model: error: no file {MODEL_OSDI}; run make model")
+    header, netlist, folder = spice.command_files("model", MACRO, STEP_DECK)
+    root = Path.cwd()
+    print(f"model at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}")
+
+    try:
+        # fit the parameters from the block runs
+        print("running the block simulations")
+        results = blocks.measure(folder, header, netlist, root)
+        parameters = fit.parameters(results)
+        write_parameters(folder / "parameters.csv", parameters)
+        for name, value in parameters.items():
+            print(f"parameter {name} = {value:.6g}")
+        card = fit.format_model_card(parameters)
+
+        # run the step on the model and on the transistors
+        spice.write_spiceinit(folder, root, extra_osdi=[MODEL_OSDI])
+        sources, tran = step_stimulus(STEP_DECK)
+        (folder / "model_step.cir").write_text(model_deck(header, card, sources, tran))
+        print("running the step on the model")
+        spice.run("model_step.cir", folder)
+        (folder / "transistor_step.cir").write_text(transistor_deck(header, netlist, MACRO.resolve(), STEP_DECK))
+        print("running the step on the transistors")
+        spice.run("transistor_step.cir", folder)
+        model_settle = worst_settling(folder, "model")
+        transistor_settle = worst_settling(folder, "transistor")
+
+        # trim every mismatch sample on the model
+        print(f"trimming {options.samples} mismatch samples on the model")
+        sigmas = trimyield.unit_sigma(results, root)
+        samples = trimyield.draw_samples(parameters, sigmas, count=options.samples, seed=options.seed)
+        trimmed = trimyield.evaluate(folder, root, card, samples, header=header, osdi=MODEL_OSDI.resolve())
+        write_samples(folder / "trim_samples.csv", trimmed)
+        spread = trimyield.summary(trimmed)
+        error_pct = settle_error_pct(model_settle, transistor_settle)
+    except (spice.SimulationError, fit.FitError, BenchError, ValueError, OSError) as error:
+        sys.exit(f"model: error: {error}")
+
+    # print the figures
+    print(f"settle_model_us = {model_settle * 1e6:.6g}")
+    print(f"settle_transistor_us = {transistor_settle * 1e6:.6g}")
+    print(f"settle_err_pct = {error_pct:.6g}")
+    for name, value in spread.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

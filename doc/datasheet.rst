@@ -1,0 +1,326 @@
+ascwakedriver datasheet
+=======================
+
+ascwakedriver drives the input of a 3.3 V SAR ADC in IHP SG13G2 and can be powered down between
+conversions. It is a two-stage inverting amplifier with 20 kohm rppd resistors for Rin and Rf, working
+around a VDD/2 reference. The second stage is a class-AB output stage with a quasi-floating gate (QFG)
+on its NMOS device. A MIM capacitor Cc couples the first-stage output onto that gate, and a cut-off
+PMOS pseudo-resistor holds its DC level, so a step can draw far more current than the quiescent bias.
+The pseudo-resistor alone would need seconds to restore the bias after power-down. A switch network
+therefore resets the QFG node during a WAKE pulse at each power-up, and Cc stores the bias for the rest
+of the active period. A 4-bit current DAC sets the quiescent current of the output stage, and a
+production trim chooses its code.
+
+Block diagram
+-------------
+
+::
+
+                  VDD                                                 VDDO
+                   |                                                    |
+  IBIAS ---> ascwd_bias --nbias--> ascwd_ota --v1--+---------------> M6 gate
+                   | pbias, pcas    inp   inn      |                    |
+                   v                 |     |       S1     Cm, Rz        +---> VOUT
+  B3..B0 --> ascwd_dac             VREF    vn      |    (v1 to VOUT)    |
+                   | DAC current                   vc ---Cc--- qfg ---> M7 gate
+                   v                               |            |
+                  vbq, diode MB ------- MSW, MPR ---------------+
+                  vbp, diode MPB fed by MBm --S2---+
+  EN, WAKE --> ascwd_enable --> en, rst and bit enables to ascwd_out and ascwd_dac
+
+  VIN ---Rin--- vn ---Rf--- VOUT   (ascwd_fb)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Function
+   * - ``ascwd_fb``
+     - Rin and Rf, the feedback network that sets the gain
+   * - ``ascwd_ota``
+     - First stage, an NMOS pair with a PMOS mirror and a 15 uA tail
+   * - ``ascwd_out``
+     - Output devices M6 and M7, Miller compensation Cm with Rz, Cc, the replicas MB, MBm and MPB, the
+       wake switches S1, S2 and MSW, the pseudo-resistor MPR and the power-down clamps
+   * - ``ascwd_dac``
+     - 23 cascoded PMOS units of 0.5 uA into vbq, eight of them always on and 1, 2, 4 and 8 switched by
+       B0 to B3
+   * - ``ascwd_bias``
+     - Cascoded mirror of IBIAS and the PMOS reference of the DAC
+   * - ``ascwd_enable``
+     - Enable drivers, the wake latch that drives rst, and the delay that raises rst before the
+       power-down clamps act
+
+Pins
+----
+
+The subcircuit is ``ascwakedriver vdd vddo vss vin vref vout ibias en wake b0 b1 b2 b3``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``
+     - supply
+     - Amplifier, bias, DAC and control logic
+   * - ``vddo``
+     - supply
+     - Output stage alone, at the same voltage as VDD. It is a separate pin so that the trim can measure
+       the output-stage current.
+   * - ``vss``
+     - supply
+     - Ground
+   * - ``vin``
+     - input
+     - Signal input, into Rin
+   * - ``vref``
+     - input
+     - VDD/2 reference, loaded by one MOS gate only
+   * - ``vout``
+     - output
+     - To the ADC's sampling capacitor. High impedance in power-down.
+   * - ``ibias``
+     - input
+     - Bias current, 10 uA into the pin
+   * - ``en``
+     - input
+     - Enable, active high, CMOS levels of VDD
+   * - ``wake``
+     - input
+     - Wake pulse, active high, CMOS levels of VDD
+   * - ``b0`` to ``b3``
+     - input
+     - Quiescent-current code, ``b3`` the MSB, CMOS levels of VDD
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - VDD and VDDO
+     - 2.97 to 3.63 V
+     - VDDO equal to VDD
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - IBIAS
+     - 10 uA
+     -
+   * - VREF
+     - VDD/2
+     - 5 kohm divider with 10 nF in the testbenches
+   * - Source resistance at VIN
+     - 1 kohm
+     - The gain is -Rf/(Rin + source resistance), so -20/21 here.
+   * - Load on VOUT
+     - 5 pF
+     - The ADC's sampling capacitor
+   * - Output range
+     - 0.2 V to VDD - 0.2 V
+     -
+   * - WAKE pulse
+     - 400 ns
+     - Rising with EN
+   * - Edges of EN, WAKE and B3..B0
+     - 1 ns, through 100 ohm
+     - As in the testbenches
+
+Duty cycle
+----------
+
+The macro is meant to be enabled for each burst of conversions and powered down in between. A cycle
+runs as follows:
+
+1. Set the code on B3..B0 while EN is low.
+2. Raise EN and WAKE together, and lower WAKE at the end of the pulse. The bias and the DAC start at once. While
+   WAKE is high the output stage works in class A, with MSW holding the QFG node at vbq (the gate
+   voltage of the replica MB) and S2 holding the other plate of Cc at vbp (that of the replica MPB).
+   Cc then holds the difference of the two replica voltages, whatever the output is doing.
+3. When WAKE falls, MSW and S2 open and S1 joins the plate to v1, so the stage works in class AB. Wait
+   for the wake time in the table below, counted from the rise of EN, before you take the first sample.
+4. Take samples. After an output step, wait for the settling time in the table before you sample.
+5. Open the ADC's sampling switch, then lower EN. The enable network raises rst before it sets the
+   clamps, so the stage returns to class A before the bias is removed. VOUT then goes to high
+   impedance and follows VIN through Rf and Rin, and it takes a kick from v1 through Cm as EN falls.
+
+Note that the QFG node stores the bias at the wake. A new code moves the DAC current at once, but the
+stored bias follows it only through the pseudo-resistor, over seconds, so a code change while EN is
+high takes effect at the next wake. Change the code in power-down.
+
+If you raise EN without a WAKE pulse, the wake latch keeps rst high and the output stage stays in
+class A, with M7 a fixed current sink and M6 alone driving the load. The output still settles, and the
+phase margin in that state has its own row in the table. A WAKE pulse while EN is low is ignored,
+because the wake latch is held reset.
+
+Trim
+----
+
+The trim looks for the code that brings the output-stage current closest to a target of 60 uA, at the
+supply and temperature of the test. It is a successive approximation with one wake per trial:
+
+1. Hold VIN at VREF so that the output settles at mid-rail.
+2. For each trial code, set the code with EN low, wake the macro as in the duty cycle, and average the
+   VDDO current from 2.5 to 3.0 us after EN rises. Then lower EN.
+3. Decide the bits from B3 down to B0. Keep a bit set if the current with it set does not exceed the
+   target.
+4. Measure the code above the result as well, and keep whichever of the two lands closer to the target.
+
+The search takes at most five wakes. The current rises with the code in steps of one DAC unit times the
+ratio of M7 to MB. The trim rows of the table give the result at each corner and over mismatch, and
+the trim yield row gives the share of the model's mismatch samples that the procedure brings within
+limits.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the tables is from run |run|, the CI run of this revision. ``signoff run`` simulates
+the whole macro at the five corners of the specification with ascwd_out and ascwd_dac extracted from
+their layout and the other cells as schematics with estimated wire loads (5 fF inside a cell, 20 fF between cells, 50 fF on VOUT).
+Rows with mismatch use fixed-seed samples at the typical corner. A second configuration judges the two
+drawn cells alone.
+
+In each table, Typ is the value at the typical corner (tt), and Min and Max span the corners that the
+row is judged at. For mismatch lines Typ is the mean of the samples. A limit is set either by the
+specification or by the project, and a stretch row is printed but gates nothing. The source of each
+figure is one of these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Netlist
+   * - model
+     - The Verilog-A model, compared with the extracted transistors where the row says so
+   * - extracted
+     - Transistors, with the cells that the table's title names extracted from their layout
+   * - schematic
+     - Transistors, every cell from its schematic
+   * - layout
+     - Measured on the drawn GDS
+
+The specification sets no limit on the output offset. Its row is a stretch row of the project, which
+reports the standard deviation of VOUT - VREF over mismatch. That offset is set by the first stage and
+doubled by the noise gain of the feedback network.
+
+.. include:: datasheet_table.rst
+
+Typical curves
+--------------
+
+The curves are from run |curves_run|, the ``make datasheet`` run of this revision. The wake, loop and
+noise curves come from ``signoff sim doc/curves.toml`` at the typical corner, with the same netlist as
+the first table. The step and trim curves come from the model bench at a slow and a fast corner.
+
+.. figure:: datasheet_wake.png
+   :alt: EN, WAKE and VOUT against time from the rise of EN
+
+   Wake from power-down at code 8 and |curve_corner|, with the output 0.25 V below VREF. Whole macro,
+   ascwd_out and ascwd_dac from their extracted layout, run |curves_run|.
+
+.. figure:: datasheet_step.png
+   :alt: VOUT after a 0.5 V step, model and extracted core, codes 0 and 15
+
+   The 0.5 V step of the step testbench at |slow_corner| and |fast_corner|, codes 0 and 15.
+   Verilog-A model (dashed) against the whole macro with ascwd_out and ascwd_dac from their extracted
+   layout (solid), run |curves_run|.
+
+.. figure:: datasheet_loop.png
+   :alt: Loop gain and phase against frequency at codes 0 and 15
+
+   Loop gain and phase in class AB at codes 0 and 15 and |curve_corner|, from a Tian probe at the
+   inverting input of the first stage. Whole macro, ascwd_out and ascwd_dac from their extracted
+   layout, run |curves_run|.
+
+.. figure:: datasheet_trim.png
+   :alt: Output-stage current against code before and after trim
+
+   Output-stage current against code over 500 model samples at |slow_corner| and |fast_corner|. The
+   band is the range before trim and the line its median. The dots are the trimmed samples, one for
+   each, and the dashed lines are the limits of the trim row. Model, run |curves_run|.
+
+.. figure:: datasheet_noise.png
+   :alt: Output noise density against frequency, total and the part of Rin and Rf
+
+   Output noise density at code 8 and |curve_corner|, enabled and woken, with the wake latch and the QFG
+   node held at their DC levels. Whole macro, ascwd_out and ascwd_dac from their extracted layout, run
+   |curves_run|. This is an estimate from .noise, because ngspice has no periodic noise analysis and
+   the wake switches are clocked.
+
+The noise figures below are from the same estimate. Rin and Rf are the kit's rppd resistors, and their
+share shows that the resistor model contributes its thermal noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 12 14 10
+
+   * - Figure
+     - Value
+     - Unit
+     - Source
+     - Run
+   * - Output noise from 1 kHz to 10 MHz
+     - |noise_uv|
+     - uV rms
+     - extracted
+     - |curves_run|
+   * - Output noise density at 100 kHz
+     - |noise_density_nv|
+     - nV/rtHz
+     - extracted
+     - |curves_run|
+   * - Share of Rin and Rf in the output noise power from 1 kHz to 10 MHz
+     - |noise_rppd_pct|
+     - %
+     - extracted
+     - |curves_run|
+
+Layout
+------
+
+Only the output stage and the DAC are drawn. The bias, the first stage, the feedback resistors and the
+enable network exist as schematics, so the macro cannot yet be placed as one layout. ``signoff run``
+checks both drawn cells for DRC and LVS in the kit's decks, and their areas are rows of the second
+table.
+
+.. figure:: layout.png
+   :alt: Layout of ascwd_out and ascwd_dac
+
+   ascwd_out and ascwd_dac as drawn by layout/core.py, pictured by layout/picture.py from the GDS that
+   ``make layout`` writes.
+
+In ascwd_out, M7 and its replicas MB and MBm share one row of fingers with the replicas in the centre,
+and M6 and MPB share another in the same way, each row with a dummy finger at both ends. The two halves
+of the pseudo-resistor sit in n-wells of their own. Cc has the QFG node on its top plate, so that the
+substrate capacitance of the bottom plate loads the driven plate rather than the QFG node. The DAC's 23
+units form a common-centroid array of 3 by 9 inside a ring of dummy units, so the centroid of every bit
+lies on the centre of the array.
+
+What was not simulated
+----------------------
+
+The figures above hold only for what the testbenches cover. These cases were not run:
+
+- Mismatch at the crossings of process, supply and temperature outside the five corners. The crossings
+  were run without mismatch, and mismatch was run at the typical corner alone.
+- Settling in class A (EN without WAKE). Only its phase margin was simulated.
+- Wire resistance in the drawn cells, since they are extracted with capacitance only. The extraction
+  also gives each rppd body a net of its own, so the body capacitance of Rz and of the plate clamp
+  resistor (about 5 and 22 fF) is missing.
+- Noise in the time domain. The noise figures are an estimate from .noise with the switches held, and
+  the noise of the ADC's own sampling switch is not included.
+- Mismatch outside the DAC and the replicas in the trim yield. The model's samples vary the DAC units
+  and the replicas only, and the transistor samples of the trim rows cover the rest.
+- WAKE pulses, source resistances and loads other than those of the operating conditions.
+- Supply rejection, supply ramps with EN high, and distortion at frequencies other than 10 kHz.
+- An active period longer than the distortion testbench's 300 us, during which the stored bias must
+  hold.

@@ -151,6 +151,12 @@ layout).
 ngspice decks in `bench/`, and `signoff sim signoff/ascwakedriver.toml BENCH --corner tt` runs one of
 them while you design. `layout/picture.py` redraws `doc/layout.png` from the built GDS files.
 
+The Python benches read ngspice raw files with the project's own reader, `ascwd/rawfile.py`.
+spicelib's `RawRead` (version 1.6.4 from PyPI) was run on the raw files of the reader's tests. It reads
+the binary and ASCII files and fails on the truncated ones, but it reads a binary file with 24 bytes of
+garbage after its data without an error, and it needs scipy and psutil as well. The project keeps its
+own reader, which fails on every one of those cases.
+
 ## Layout
 
 `layout/core.py` places the kit's PCells and draws straight Metal1 to Metal3 straps, and

@@ -15,3 +15,7 @@ test passes in, so no GDS file is kept here. In `known_distance` the far corner 
 across and 5 um up from the tie, so the worst point is 13 um away. The spacing cases place a 0.2 um line
 beside a 1 um wide line, 0.23 um away over a 3 um run on Metal1 and on Metal2, and 0.2 um away over a
 2 um or a 0.8 um run on Metal1.
+
+`mismatch_hv.lib` holds stand-in HV mismatch coefficients in the kit's parameter names, with round values
+unlike the kit's, so that the trim yield tests can tell which file a sigma came from. `yield_header.spice`
+stands in for a corner header at 3.3 V.
