@@ -156,7 +156,7 @@ def run_out(setup, results):
 
         # Sweep the whole range coarsely at every code, then finely around the balance. A window that
         # follows the last code would lose a DAC whose current does not rise with the code.
-        control += ["dc vgs 0.3 2.0 20m", "meas dc vgs_coarse when i(vport2)=0",
+        control += ["dc vgs 0.5 1.4 20m", "meas dc vgs_coarse when i(vport2)=0",
                     "let vgs_low = vgs_coarse - 20m", "let vgs_high = vgs_coarse + 20m",
                     "dc vgs $&vgs_low $&vgs_high 2m", "let gm6_slope = deriv(i(vport2))"]
 

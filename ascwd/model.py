@@ -16,6 +16,9 @@ MACRO = Path("ip/ascwakedriver.spice")
 CODES = (0, 15)
 STIMULUS = re.compile(r"(?i)^\s*(ven|vwake|vin)\s")
 TRAN = re.compile(r"(?im)^\s*tran\s+(.*)$")
+CODE_PARAM = re.compile(r"(?im)^\s*\.param\s+code\s*=.*$")
+CONTROL = re.compile(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b[^\n]*$")
+END = re.compile(r"(?im)^\s*\.end\s*$")
 UNITS = {
     "rin": "ohm", "rf": "ohm", "gm1": "S", "go1": "S", "itail": "A", "c1": "F", "vgs6": "V", "cm": "F", "rz": "ohm",
     "iqref": "A", "gm2ref": "S", "gm2exp": "1", "go2ref": "S", "go2exp": "1", "c2": "F", "imax": "A", "vsat": "V",
@@ -67,21 +70,28 @@ def model_deck(header, card, sources, tran):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def transistor_deck(header, netlist, macro, deck):
-    """The step bench on the transistor netlist, writing its raw files under their own names."""
+def transistor_deck(header, netlist, macro, deck, code, tran):
+    """The step bench on the transistor netlist at one code, writing its raw file under its own name."""
     body = Path(deck).read_text().splitlines()[1:]
     body = [line for line in body if not re.match(r"(?i)^\s*\.include\s+ip/", line)]
     text = "\n".join(body)
-    for code in CODES:
-        text, count = re.subn(rf"\bstep_code{code}\.raw\b", f"transistor_step_code{code}.raw", text)
-        if count != 1:
-            raise BenchError(f"{deck} does not write step_code{code}.raw exactly once")
+
+    # keep the fixture and the stimulus, and run one code
+    text, count = CODE_PARAM.subn(f".param code = {code}", text)
+    if count != 1:
+        raise BenchError(f"{deck} must set .param code once, found {count}")
+    text, count = CONTROL.subn("", text)
+    if count != 1:
+        raise BenchError(f"{deck} must hold one .control block, found {count}")
+    text = END.sub("", text).rstrip()
     includes = [header, netlist]
 
     # take the schematic top level unless the netlist already holds it
     if not trim.subcircuits(macro) <= trim.subcircuits(netlist):
         includes.append(macro)
-    return "\n".join(["* ascwakedriver transistor step", *[f".include {path}" for path in includes], text]) + "\n"
+    lines = [f"* ascwakedriver transistor step at code {code}", *[f".include {path}" for path in includes], text, "",
+             ".control", f"tran {tran}", f"write transistor_step_code{code}.raw v(vin_drive) v(vout)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def worst_settling(folder, prefix):
@@ -121,8 +131,10 @@ def write_samples(path, results):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ascwd.model",
                                      description="Fit the ascwakedriver model at one corner, compare its step with the transistors and give the trim yield.")
-    parser.add_argument("--samples", type=int, default=500, help="mismatch samples for the trim yield (default 500)")
-    parser.add_argument("--seed", type=int, default=20261, help="seed of the mismatch samples (default 20261)")
+    parser.add_argument("--samples", type=int, default=trimyield.SAMPLES,
+                        help=f"mismatch samples for the trim yield (default {trimyield.SAMPLES})")
+    parser.add_argument("--seed", type=int, default=trimyield.SEED,
+                        help=f"seed of the mismatch samples (default {trimyield.SEED})")
     options = parser.parse_args(arguments)
     sys.stdout.reconfigure(line_buffering=True)
 
@@ -133,7 +145,20 @@ def main(arguments=None):
     root = Path.cwd()
     print(f"model at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}")
 
+    # Start the transistor steps first, one run a code in a folder of their own, because they take
+    # longer than everything else that the bench does.
+    runs = []
     try:
+        sources, tran = step_stimulus(STEP_DECK)
+        steps = folder / "transistor"
+        steps.mkdir(exist_ok=True)
+        spice.write_spiceinit(steps, root)
+        for code in CODES:
+            deck = steps / f"transistor_step_code{code}.cir"
+            deck.write_text(transistor_deck(header, netlist, MACRO.resolve(), STEP_DECK, code, tran))
+            runs.append(spice.start(deck, steps))
+        print(f"started the step on the transistors at codes {', '.join(map(str, CODES))}")
+
         # fit the parameters from the block runs
         print("running the block simulations")
         results = blocks.measure(folder, header, netlist, root)
@@ -143,17 +168,12 @@ def main(arguments=None):
             print(f"parameter {name} = {value:.6g}")
         card = fit.format_model_card(parameters)
 
-        # run the step on the model and on the transistors
+        # run the step on the model
         spice.write_spiceinit(folder, root, extra_osdi=[MODEL_OSDI])
-        sources, tran = step_stimulus(STEP_DECK)
         (folder / "model_step.cir").write_text(model_deck(header, card, sources, tran))
         print("running the step on the model")
         spice.run("model_step.cir", folder)
-        (folder / "transistor_step.cir").write_text(transistor_deck(header, netlist, MACRO.resolve(), STEP_DECK))
-        print("running the step on the transistors")
-        spice.run("transistor_step.cir", folder)
         model_settle = worst_settling(folder, "model")
-        transistor_settle = worst_settling(folder, "transistor")
 
         # trim every mismatch sample on the model
         print(f"trimming {options.samples} mismatch samples on the model")
@@ -162,9 +182,22 @@ def main(arguments=None):
         trimmed = trimyield.evaluate(folder, root, card, samples, header=header, osdi=MODEL_OSDI.resolve())
         write_samples(folder / "trim_samples.csv", trimmed)
         spread = trimyield.summary(trimmed)
+
+        # collect the transistor steps
+        print("waiting for the step on the transistors")
+        for process in runs:
+            spice.finish(process)
+        for code in CODES:
+            (steps / f"transistor_step_code{code}.raw").replace(folder / f"transistor_step_code{code}.raw")
+        transistor_settle = worst_settling(folder, "transistor")
         error_pct = settle_error_pct(model_settle, transistor_settle)
     except (spice.SimulationError, fit.FitError, BenchError, ValueError, OSError) as error:
         sys.exit(f"model: error: {error}")
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     # print the figures
     print(f"settle_model_us = {model_settle * 1e6:.6g}")
@@ -172,6 +205,8 @@ def main(arguments=None):
     print(f"settle_err_pct = {error_pct:.6g}")
     for name, value in spread.items():
         print(f"{name} = {value:.6g}")
+    print(f"unit_sigma_pct = {sigmas['unit'] * 100:.6g}")
+    print(f"ratio_sigma_pct = {sigmas['ratio'] * 100:.6g}")
 
 
 if __name__ == "__main__":

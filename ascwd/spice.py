@@ -51,8 +51,8 @@ def write_spiceinit(folder, root, extra_osdi=()):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder):
-    """Run ngspice in batch mode on deck inside folder and return its log, or raise on any error."""
+def start(deck, folder):
+    """Start ngspice in batch mode on deck inside folder, and return the running process."""
     folder = Path(folder)
     deck = folder / Path(deck).name
     log = deck.with_suffix(".log")
@@ -60,16 +60,28 @@ def run(deck, folder):
     # run where the .spiceinit is, and let no other one in
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())}
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    process.deck, process.log = deck, log
+    return process
+
+
+def finish(process):
+    """Wait for a run from start and return its log, or raise on any error."""
+    code = process.wait()
+    text = process.log.read_text(errors="replace")
 
     # judge the log
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
+    if code != 0 or errors:
         shown = errors[:10] or text.strip().splitlines()[-5:] or ["(empty log)"]
-        raise SimulationError("\n".join([f"ngspice failed on {deck.name} (exit {done.returncode}), see {log}:", *shown]))
+        raise SimulationError("\n".join([f"ngspice failed on {process.deck.name} (exit {code}), see {process.log}:", *shown]))
     return text
+
+
+def run(deck, folder):
+    """Run ngspice in batch mode on deck inside folder and return its log, or raise on any error."""
+    return finish(start(deck, folder))
 
 
 def figures(text, names, source="the log"):

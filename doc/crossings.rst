@@ -55,8 +55,8 @@ other blocks are schematics with estimated wire loads. Mismatch is left out.
 Results
 -------
 
-Every row is met at every crossing in run C, the ``make crossings`` run on this revision, so no block
-needed mending and no crossing became a row of its own. The figures with the least margin are these:
+Every row is met at every crossing in run C, the ``make crossings`` run on the circuits of this
+revision, so no block needed mending and no crossing became a row of its own. The figures with the least margin are these:
 
 - The class-A phase margin is 66.0 degrees at ss_hot_bcs and code 0, where slow devices meet the
   smallest Cm and Rz, against 66.6 degrees at ff_hot among the locked corners.

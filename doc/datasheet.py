@@ -280,7 +280,9 @@ def row_lines(row, records, config):
     lines = []
     for (at, kind), members in sorted(groups.items(), key=lambda item: (order[item[0][1]], item[0][0])):
         values = [member["value"] for member in members]
-        corners = list(dict.fromkeys(member["place"][1] for member in members))
+        known = config["corners"]
+        corners = sorted(dict.fromkeys(member["place"][1] for member in members),
+                         key=lambda name: known.index(name) if name in known else len(known))
         prefix = f"{format_at(at)}, " if at else ""
         if kind == "corners":
             where = f"{len(corners)} corners" if len(corners) == len(config["corners"]) and len(corners) > 1 else join(corners)
@@ -395,6 +397,11 @@ def read_trim(path, samples):
             records = list(reader)
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such file; {MODEL_HINT}") from None
+
+    # refuse a line with more fields than the header, which DictReader keeps under None
+    for number, record in enumerate(records, 2):
+        if None in record:
+            raise DatasheetError(f"{path}, line {number}: wrong number of fields")
     if len(records) != samples:
         raise DatasheetError(f"{path}: {len(records)} samples, expected {samples}")
     try:

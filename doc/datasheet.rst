@@ -217,9 +217,10 @@ doubled by the noise gain of the feedback network.
 Typical curves
 --------------
 
-The curves are from run |curves_run|, the ``make datasheet`` run of this revision. The wake, loop and
-noise curves come from ``signoff sim doc/curves.toml`` at the typical corner, with the same netlist as
-the first table. The step and trim curves come from the model bench at a slow and a fast corner.
+The curves are from run |curves_run|, the ``make datasheet`` run of this revision, and
+``doc/datasheet.py`` draws them and writes the tables above. The wake, loop and noise curves come from
+``signoff sim doc/curves.toml`` at the typical corner, with the same netlist as the first table. The
+step and trim curves come from the model bench at a slow and a fast corner.
 
 .. figure:: datasheet_wake.png
    :alt: EN, WAKE and VOUT against time from the rise of EN

@@ -8,7 +8,7 @@ and that change was reviewed by one reviewer who saw only the requirements, the 
 change, with simulations of a test bench of the reviewer's own (findings C1 to C4). A reading of the
 first landing, netlist by netlist with its benches rerun at every corner, added C5 and C6.
 
-Every figure in the last column is from run B, the CI run of ``make check`` on this revision, in
+Every figure in the last column is from run D, the CI run of ``make check`` on this revision, in
 which ``signoff run signoff/ascwakedriver.toml`` simulates the whole macro at the five corners with
 the output stage and the DAC extracted from their layout and the other blocks as schematics with
 estimated wire loads, and with 20 fixed-seed mismatch samples where a row asks for them.
@@ -34,7 +34,7 @@ Findings
      - Failing case
      - Severity
      - Fix, or the reason for none
-     - Covered by (run B, core extracted)
+     - Covered by (run D, core extracted)
    * - R1
      - At ss_cold and code 0 the DAC could not move the 1.8 V x Cc of wake charge through MSW
        before WAKE fell, so the QFG node was stored low and the stage fell to class B.

@@ -34,14 +34,29 @@ def test_model_deck_runs_both_codes():
     assert text.index("alterparam code = 0") < text.index("model_step_code0.raw") < text.index("alterparam code = 15")
 
 
-def test_transistor_deck_renames_its_raw_files(tmp_path):
+@pytest.mark.parametrize("code", [0, 15])
+def test_transistor_deck_runs_one_code(tmp_path, code):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ascwd_fb vin vn vout vss\n.ends\n")
-    text = model.transistor_deck("header.spice", netlist, ROOT / "ip" / "ascwakedriver.spice", STEP)
-    assert "transistor_step_code0.raw" in text and "transistor_step_code15.raw" in text
-    assert " step_code0.raw" not in text
-    assert text.count(".include ip/") == 0
+    text = model.transistor_deck("header.spice", netlist, ROOT / "ip" / "ascwakedriver.spice", STEP, code, "1n 7.1u 2u")
+    lines = text.splitlines()
+    assert f".param code = {code}" in lines and ".param code = 8" not in lines
+    assert lines[-5:] == [".control", "tran 1n 7.1u 2u", f"write transistor_step_code{code}.raw v(vin_drive) v(vout)",
+                          ".endc", ".end"]
+    assert text.count(".control") == 1 and text.count("alterparam") == 0 and text.count("\n.end\n") == 1
+    assert ".include ip/" not in text
     assert f".include {ROOT / 'ip' / 'ascwakedriver.spice'}" in text
+    assert "Vwake wake_src" in text and "Cload" not in text
+
+
+@pytest.mark.parametrize("old, new, message", [(".param code = 8", "", "param code once"),
+                                               (".control", "* no control", "one .control block")])
+def test_transistor_deck_from_a_garbled_bench_fails(tmp_path, old, new, message):
+    deck = tmp_path / "step.sp"
+    deck.write_text(STEP.read_text().replace(old, new))
+    with pytest.raises(model.BenchError, match=message):
+        model.transistor_deck("header.spice", ROOT / "ip" / "ascwakedriver.spice", ROOT / "ip" / "ascwakedriver.spice",
+                              deck, 0, "1n 7.1u 2u")
 
 
 @pytest.mark.parametrize("fast, slow", [(0.30, 0.36), (0.36, 0.30)])
