@@ -69,5 +69,8 @@ let gbw_mhz = crossing/1e6
 meas ac dc_gain_db find loop_db at=10
 echo "pm_deg = $&pm_deg"
 echo "gbw_mhz = $&gbw_mhz"
+
+* keep the curve for the datasheet
+write loop_curve.raw loop_db loop_phase
 .endc
 .end

@@ -22,6 +22,7 @@ foreach code 0 8 15
   alterparam code = $code
   reset
   tran 1n 6.6u
+  write wake_code{$code}.raw v(en) v(wake) v(vout)
 
   * find the last exit from 0.1% of the final value
   meas tran final avg v(vout) from=4.9u to=5.1u

@@ -33,7 +33,7 @@ STATISTICS = ("sigma/mean", "3sigma", "sigma", "mean")
 TYPICAL = "tt"
 WIDTH_PX, HEIGHT_PX, DPI = 600, 400, 100
 MAX_PNG_BYTES = 100_000
-CURVES_HINT = "run signoff sim doc/curves.toml curve_wake curve_loop noise first"
+CURVES_HINT = "run make datasheet first"
 MODEL_HINT = "run signoff sim signoff/ascwakedriver.toml model at the slow and fast corners first"
 
 AT_PAIR = r"[a-z_][a-z0-9_]*=[^\s,=]+"
@@ -492,10 +492,19 @@ def plot_wake(path, run, source):
     return png(figure, "the wake plot")
 
 
-def plot_loop(folder, run, source):
+def loop_run(folder, corner, code):
+    """The run folder of the loop bench at one code in class AB, which signoff may name with a decimal code."""
+    found = [Path(folder) / name for name in (f"{corner}_code_{code}", f"{corner}_code_{code}.0")
+             if (Path(folder) / name).is_dir()]
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}: {len(found)} loop runs at {corner} and code {code}, expected one; {CURVES_HINT}")
+    return found[0]
+
+
+def plot_loop(folder, corner, run, source):
     figure, (top, bottom) = new_figure(2, 1, sharex=True)
     for code, color in ((0, "tab:blue"), (15, "tab:red")):
-        path = Path(folder) / f"curve_loop_code{code}.raw"
+        path = loop_run(folder, corner, code) / "loop_curve.raw"
         variables = read_raw(path, CURVES_HINT)
         frequency = real(variables, "frequency")
         top.semilogx(frequency, real(variables, "loop_db"), color=color, linewidth=1, label=f"code {code}")
@@ -586,8 +595,9 @@ def curves(arguments, configs):
     limits = [trim_rows[0][key] for key in ("min", "max") if key in trim_rows[0]]
     corners = [arguments.slow, arguments.fast]
     images = {
-        "datasheet_wake.png": plot_wake(folder / "curve_wake" / corner / "curve_wake.raw", arguments.curves_run, curve_source),
-        "datasheet_loop.png": plot_loop(folder / "curve_loop" / corner, arguments.curves_run, curve_source),
+        "datasheet_wake.png": plot_wake(folder / "wake" / corner / "wake_code8.raw", arguments.curves_run, curve_source),
+        "datasheet_loop.png": plot_loop(Path(arguments.curves) / "loop" / "spec" / "loop", corner, arguments.curves_run,
+                                        curve_source),
         "datasheet_noise.png": plot_noise(folder / "noise" / corner / "noise.raw", arguments.curves_run, curve_source),
         "datasheet_step.png": plot_step(arguments.model, corners, arguments.curves_run, model_source),
         "datasheet_trim.png": plot_trim(arguments.model, corners, arguments.samples, limits, arguments.curves_run),

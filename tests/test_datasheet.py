@@ -594,7 +594,7 @@ def test_printed_figures(tmp_path):
         datasheet.printed(figures, "rppd_share_pct", log)
     with pytest.raises(datasheet.DatasheetError, match=r"no figure gain_db"):
         datasheet.printed(figures, "gain_db", log)
-    with pytest.raises(datasheet.DatasheetError, match=r"no such file; run signoff sim doc/curves\.toml"):
+    with pytest.raises(datasheet.DatasheetError, match=r"no such file; run make datasheet first"):
         datasheet.read_printed(tmp_path / "missing.log")
 
 
@@ -633,7 +633,7 @@ def test_noise_plot_stops_on_bad_files(tmp_path):
     path = noise_raw(tmp_path / "quiet.raw", [20e-9, 0.0, 20e-9])
     with pytest.raises(datasheet.DatasheetError, match=r"Rin and Rf make no noise"):
         datasheet.plot_noise(path, RUN, "extracted core")
-    with pytest.raises(datasheet.DatasheetError, match=r"no such file; run signoff sim doc/curves\.toml"):
+    with pytest.raises(datasheet.DatasheetError, match=r"no such file; run make datasheet first"):
         datasheet.plot_noise(tmp_path / "noise.raw", RUN, "extracted core")
 
 
@@ -647,3 +647,14 @@ def test_wake_plot_stops_when_en_never_rises(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError, match=r"EN never rises"):
         datasheet.plot_wake(path, RUN, "extracted core")
+
+
+def test_loop_run_takes_the_one_class_ab_folder(tmp_path):
+    (tmp_path / "tt_code_15.0").mkdir()
+    (tmp_path / "tt_code_15.0_woken_0").mkdir()
+    assert datasheet.loop_run(tmp_path, "tt", 15) == tmp_path / "tt_code_15.0"
+    with pytest.raises(datasheet.DatasheetError, match="0 loop runs at tt and code 0"):
+        datasheet.loop_run(tmp_path, "tt", 0)
+    (tmp_path / "tt_code_15").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="2 loop runs at tt and code 15"):
+        datasheet.loop_run(tmp_path, "tt", 15)

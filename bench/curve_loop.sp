@@ -1,85 +1,0 @@
-ascwakedriver loop gain curve
-.include bench/supplies.cir
-.param code = 8
-.param woken = 1
-.options itl1=2000 rshunt=1e12 noopiter
-
-* leaves wired as in the top, with a Tian probe at the amplifier's inverting input
-Xenable vdd 0 en wake b0 b1 b2 b3 en_i en_n rst rst_n bit_n0 bit_n1 bit_n2 bit_n3 ascwd_enable
-Xbias vdd 0 ibias en_i en_n nbias pbias pcas ascwd_bias
-Xfb vin vn vout 0 ascwd_fb
-Xota vdd 0 vref inn v1 nbias ascwd_ota
-Xout vddo 0 v1 vout vbq rst rst_n en_i en_n ascwd_out
-Xdac vdd 0 vbq pbias pcas en_n bit_n0 bit_n1 bit_n2 bit_n3 ascwd_dac
-Vprobe vn inn dc 0 ac 0
-Iprobe 0 inn dc 0 ac 0
-
-* wire loads of the top
-Cwen en_i 0 20f
-Cwen_n en_n 0 20f
-Cwrst rst 0 20f
-Cwrst_n rst_n 0 20f
-Cwbit0 bit_n0 0 20f
-Cwbit1 bit_n1 0 20f
-Cwbit2 bit_n2 0 20f
-Cwbit3 bit_n3 0 20f
-Cwnbias nbias 0 20f
-Cwpbias pbias 0 20f
-Cwpcas pcas 0 20f
-Cwvn vn 0 20f
-Cwv1 v1 0 20f
-Cwvbq vbq 0 20f
-Cwvout vout 0 50f
-
-* enabled and woken, input at VREF, 1 kohm source and the ADC load
-Ven en_src 0 {vdd}
-Vwake wake_src 0 0
-Rvin vin_drive vin 1k
-Vin vin_drive 0 {vdd/2}
-Cload vout 0 5p
-
-* hold the wake latch and the QFG node at DC only
-* The latch is bistable and the QFG node has no DC path but leakage, so the operating point would
-* otherwise land anywhere. Inductors of 1e12 H are shorts at DC and open at every analysed frequency.
-Vlatch latch_state 0 {woken*vdd}
-Lhold_latch xenable.latch latch_state 1e12
-Lhold_qfg xout.qfg vbq 1e12
-
-.control
-set num_threads=1
-
-foreach code 0 15
-  alterparam code = $code
-  reset
-
-  * inject voltage, then current
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 40 10 1g
-  let node_v = v(inn)
-  let current_v = i(vprobe)
-  set voltage_plot = $curplot
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 40 10 1g
-
-  * combine the two runs by Tian's formula
-  let node_v = {$voltage_plot}.node_v
-  let current_v = {$voltage_plot}.current_v
-  let node_i = v(inn)
-  let current_i = i(vprobe)
-  let loop_gain = -1/(1 - 1/(2*(current_v*node_i - node_v*current_i) - node_v - current_i))
-  let loop_db = db(loop_gain)
-  let loop_phase = 180/pi*cph(loop_gain)
-  meas ac crossing when loop_db=0 fall=1
-  meas ac phase_at_crossing find loop_phase at=crossing
-  let pm_deg = 180 + phase_at_crossing
-  let gbw_mhz = crossing/1e6
-  echo "pm_deg_code$code = $&pm_deg"
-  echo "gbw_mhz_code$code = $&gbw_mhz"
-
-  * keep the curve of this code
-  write curve_loop_code{$code}.raw loop_db loop_phase
-end
-.endc
-.end

@@ -122,12 +122,12 @@ with W and L in um for the square roots and gm/Id from the block runs (the DAC's
 1 mV step of its gate line, and Iq and the DAC current against vbq). The replica ratio draws the root
 sum of squares of M7's and MB's sigmas.
 
-The bound of the trim yield row follows from the DAC's step. One code moves Iq by about 3.8 uA, so the
-nearest code lies within about 1.9 uA (3.2 %) of 60 uA. The trim removes the ratio's error, and a
-unit's sigma of 1.1 to 1.4 % (run D) moves the current at code 8 by about 0.2 uA, far less than a step.
-The row therefore asks for at least 99 %, which leaves room for five samples in 500. In run D the
-model's current at code 8 spreads over 54.2 to 70.2 uA before trim, and the trimmed samples lie within
-57.9 to 62.1 uA at every corner.
+The bound of the trim yield row follows from the DAC's step. One code moves Iq by about 3.8 uA (the
+fitted ratio of run D times 0.5 uA), so the nearest code lies within about 1.9 uA (3.2 %) of 60 uA. The
+trim removes the ratio's error, and a unit's sigma of 1.1 to 1.4 % (run D) moves the current at code 8
+by about 0.2 uA, far less than a step. The row therefore asks for at least 99 %, which leaves room for
+five samples in 500. In run D the model's current at code 8 spreads over 54.2 to 70.2 uA before trim,
+and the trimmed samples lie within 57.9 to 62.1 uA at every corner.
 
 `signoff sim signoff/ascwakedriver.toml model --corner tt` runs the bench at one corner. Its run folder
 keeps the fitted parameters (parameters.csv), the four step raw files and every sample's currents and
@@ -202,7 +202,7 @@ layout).
 | `make layout` | draws ascwd_out and ascwd_dac into build/layout and prints the two kit rules that they are drawn to |
 | `make model` | compiles the Verilog-A model into build/model with OpenVAF |
 | `make check` | the Python tests, then the layout and `signoff run` on every configuration in `signoff/`, then the open items |
-| `make datasheet` | runs the curve benches and the model bench at ss_hot and ff_cold, then writes the datasheet's table from the values that `make check` left, and its curves |
+| `make datasheet` | runs the wake, loop and noise benches at tt and the model bench at ss_hot and ff_cold, then writes the datasheet's table from the values that `make check` left, and its curves |
 | `make crossings` | the shortest benches at the eight crossings outside the locked corners, outside CI, written to `doc/crossings_figures.rst` |
 
 `.ci/run` installs the Python packages, builds the layout and the model, and runs `make check`. The
