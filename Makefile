@@ -8,20 +8,39 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN ?= D
 CURVES_RUN ?= E
+LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/ascwd_*.py))
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 
 .PHONY: sim test layout model signoff check datasheet crossings clean
 
 # main job: one duty cycle of the whole macro at the typical corner
-sim:
+sim: layout
 	signoff sim signoff/ascwakedriver.toml cycle --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, written to build/layout
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py
+# drawn cells, one script a cell, and the top with its route capacitance and LEF, written to build/layout
+layout: $(LAYOUTS) build/layout/ascwakedriver.gds build/layout/routes.cir build/layout/ascwakedriver.lef
+
+build/layout/%.gds: layout/%.py layout/primitives.py ascwd/layoutrules.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
+
+build/layout/ascwakedriver.gds: layout/macro.py layout/primitives.py ascwd/layoutrules.py $(LAYOUTS)
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
+
+build/layout/ascwakedriver_routes.gds: build/layout/ascwakedriver.gds
+
+build/layout/routes.cir: build/layout/ascwakedriver_routes.gds layout/routes.tcl ascwd/routecap.py
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/routes.tcl > routes.log 2>&1 || { cat routes.log; exit 1; }
+	$(PYTHON) -m ascwd.routecap build/layout/ascwakedriver_routes.spice $@
+
+build/layout/ascwakedriver.lef: build/layout/ascwakedriver.gds layout/lef.tcl
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+	test -s $@
 
 # behavioural model, compiled to build/model
 model: build/model/ascwakedriver.osdi

@@ -38,7 +38,7 @@ def measure(folder, header, netlist, root):
     for key in ("header", "netlist"):
         if not setup[key].is_file():
             raise BlockError(f"no file {setup[key]}")
-    results = {"wires": wire_loads(root / "ip" / "ascwakedriver.spice")}
+    results = {"wires": wire_loads(root / "build" / "layout" / "routes.cir")}
 
     # Run the stage first, because the other decks hold v1 at its balance for iqref.
     steps = (("fb", run_fb), ("out", run_out), ("quiescent", run_quiescent), ("miller", run_miller),
@@ -364,15 +364,18 @@ Vout vout 0 {{vddo/2}}
     return {**wave, "enable_time": ENABLE_TIME, "release_time": RELEASE_TIME}
 
 
-# read the top's wire loads
+# read the top's route loads
 def wire_loads(path):
-    """The top's estimated wire capacitance on v1 and vout, which the model's c1 and c2 carry."""
-    text = Path(path).read_text()
+    """The drawn top's route capacitance on v1 and vout, which the model's c1 and c2 carry."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"no route capacitance: {error}; run make layout") from error
     loads = {}
     for node in ("v1", "vout"):
-        found = re.search(rf"(?im)^\s*C\S*\s+{node}\s+vss\s+(\S+)\s*$", text)
+        found = re.search(rf"(?im)^\s*\.param\s+c_{node}\s*=\s*(\S+)\s*$", text)
         if not found:
-            raise BlockError(f"{path} has no wire load on {node}")
+            raise BlockError(f"{path} has no route capacitance on {node}")
         loads[node] = spice_number(found.group(1))
     return loads
 

@@ -23,6 +23,27 @@ def read(path):
 
 def read_plots(path):
     """Every plot of a raw file, as a list of (plot name, {name: array})."""
+    plots = []
+    for header, columns in parse(path):
+        if len(set(header["names"])) != len(header["names"]):
+            raise RawFileError(f"{path}: a variable name appears twice")
+        plots.append((header["plotname"], dict(zip(header["names"], columns))))
+    return plots
+
+
+def read_columns(path):
+    """The one plot of a raw file as a list of (name, array), in which a name may appear twice.
+
+    ngspice names some noise contributions of a device alike, so a noise plot can hold the same name
+    twice."""
+    plots = parse(path)
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: holds {len(plots)} plots, expected one")
+    header, columns = plots[0]
+    return list(zip(header["names"], columns))
+
+
+def parse(path):
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -38,7 +59,7 @@ def read_plots(path):
             columns, position = read_binary(data, position, header, path)
         else:
             columns, position = read_ascii(data, position, header, path)
-        plots.append((header["plotname"], dict(zip(header["names"], columns))))
+        plots.append((header, columns))
     return plots
 
 
@@ -98,13 +119,14 @@ def read_names(data, position, fields, path):
         end = data.find(b"\n", position)
         if end < 0:
             raise RawFileError(f"{path}: the variable list ends early")
-        words = data[position:end].decode("ascii", "replace").split()
+        line = data[position:end].decode("ascii", "replace").rstrip("\r")
         position = end + 1
+
+        # Split on tabs where ngspice wrote them, because a noise contribution's name holds spaces.
+        words = [word.strip() for word in line.split("\t") if word.strip()] if "\t" in line.strip() else line.split()
         if len(words) < 3 or words[0] != str(index):
             raise RawFileError(f"{path}: garbled variable line {index}")
         names.append(words[1])
-    if len(set(names)) != len(names):
-        raise RawFileError(f"{path}: a variable name appears twice")
     return names, position
 
 

@@ -14,22 +14,32 @@ Xdac vdd 0 vbq pbias pcas en_n bit_n0 bit_n1 bit_n2 bit_n3 ascwd_dac
 Vprobe vn inn dc 0 ac 0
 Iprobe 0 inn dc 0 ac 0
 
-* wire loads of the top
-Cwen en_i 0 20f
-Cwen_n en_n 0 20f
-Cwrst rst 0 20f
-Cwrst_n rst_n 0 20f
-Cwbit0 bit_n0 0 20f
-Cwbit1 bit_n1 0 20f
-Cwbit2 bit_n2 0 20f
-Cwbit3 bit_n3 0 20f
-Cwnbias nbias 0 20f
-Cwpbias pbias 0 20f
-Cwpcas pcas 0 20f
-Cwvn vn 0 20f
-Cwv1 v1 0 20f
-Cwvbq vbq 0 20f
-Cwvout vout 0 50f
+* route capacitance of the drawn top, from its extraction at build time
+.include build/layout/routes.cir
+Croute_en_i en_i 0 {c_en_i}
+Croute_en_n en_n 0 {c_en_n}
+Croute_rst rst 0 {c_rst}
+Croute_rst_n rst_n 0 {c_rst_n}
+Croute_bit_n0 bit_n0 0 {c_bit_n0}
+Croute_bit_n1 bit_n1 0 {c_bit_n1}
+Croute_bit_n2 bit_n2 0 {c_bit_n2}
+Croute_bit_n3 bit_n3 0 {c_bit_n3}
+Croute_nbias nbias 0 {c_nbias}
+Croute_pbias pbias 0 {c_pbias}
+Croute_pcas pcas 0 {c_pcas}
+Croute_vn vn 0 {c_vn}
+Croute_v1 v1 0 {c_v1}
+Croute_vbq vbq 0 {c_vbq}
+Croute_vout vout 0 {c_vout}
+Croute_vin vin 0 {c_vin}
+Croute_vref vref 0 {c_vref}
+Croute_ibias ibias 0 {c_ibias}
+Croute_en en 0 {c_en}
+Croute_wake wake 0 {c_wake}
+Croute_b0 b0 0 {c_b0}
+Croute_b1 b1 0 {c_b1}
+Croute_b2 b2 0 {c_b2}
+Croute_b3 b3 0 {c_b3}
 
 * enabled and woken, input at VREF, 1 kohm source and the ADC load
 Ven en_src 0 {vdd}

@@ -34,13 +34,7 @@ let density_nv = onoise_spectrum[40]*1e9
 echo "density_hz = $&density_hz"
 echo "density_nv = $&density_nv"
 
-* weigh Rin and Rf, the kit's rppd, against the whole
-let rppd_noise = sqrt(onoise_n.xdut.xfb.xrin.nr1^2 + onoise_n.xdut.xfb.xrf.nr1^2)
-let rppd_power = integ(rppd_noise^2)
-let total_power = integ(onoise_spectrum^2)
-let last = length(frequency) - 1
-let rppd_share_pct = rppd_power[last]/total_power[last]*100
-echo "rppd_share_pct = $&rppd_share_pct"
-write noise.raw onoise_spectrum inoise_spectrum rppd_noise
+* keep every contribution for ascwd.noiseshare, which weighs the feedback network against the whole
+write noise.raw
 .endc
 .end

@@ -20,7 +20,7 @@ import numpy as np
 # Import the project's reader from the root, since the script runs from doc/.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ascwd import rawfile
+from ascwd import noiseshare, rawfile
 from ascwd.settle import find_edges
 
 VALUES = ("build/signoff/ascwakedriver/spec/values.csv", "build/signoff/core/spec/values.csv")
@@ -547,7 +547,11 @@ def plot_trim(model_folder, corners, samples, limits, run):
 def plot_noise(path, run, source):
     variables = read_raw(path, CURVES_HINT)
     frequency = real(variables, "frequency")
-    total, resistors = real(variables, "onoise_spectrum"), real(variables, "rppd_noise")
+    total = real(variables, "onoise_spectrum")
+    try:
+        resistors = noiseshare.feedback_noise(list(variables.items()))
+    except noiseshare.NoiseError as error:
+        raise DatasheetError(f"{path}: {error}") from None
     if not (np.all(np.isfinite(total)) and np.all(total > 0)):
         raise DatasheetError(f"{path}: the output noise density is not finite and positive at every frequency")
     if not np.all(resistors > 0):

@@ -11,20 +11,4 @@ Xota vdd vss vref vn v1 nbias ascwd_ota
 Xout vddo vss v1 vout vbq rst rst_n en_i en_n ascwd_out
 Xdac vdd vss vbq pbias pcas en_n bit_n0 bit_n1 bit_n2 bit_n3 ascwd_dac
 
-* wire loads
-Cwen en_i vss 20f
-Cwen_n en_n vss 20f
-Cwrst rst vss 20f
-Cwrst_n rst_n vss 20f
-Cwbit0 bit_n0 vss 20f
-Cwbit1 bit_n1 vss 20f
-Cwbit2 bit_n2 vss 20f
-Cwbit3 bit_n3 vss 20f
-Cwnbias nbias vss 20f
-Cwpbias pbias vss 20f
-Cwpcas pcas vss 20f
-Cwvn vn vss 20f
-Cwv1 v1 vss 20f
-Cwvbq vbq vss 20f
-Cwvout vout vss 50f
 .ends ascwakedriver

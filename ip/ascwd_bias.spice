@@ -47,15 +47,4 @@ xmnsw_pin ibias en_n vss vss sg13_hv_nmos w=2u l=0.45u $ sinks the 10.4 uA refer
 xmnsw_n nbias enb vss vss sg13_hv_nmos w=1u l=0.45u $ small, empties nbias in about 1 ns
 xmpsw_p pbias en vdd vdd sg13_hv_pmos w=1u l=0.45u $ small, pbias back at vdd within 12 ns
 xmpsw_c pcas en vdd vdd sg13_hv_pmos w=1u l=0.45u $ small, pcas back at vdd within 4 ns
-
-* wire loads
-Cwsrc_in src_in vss 5f
-Cwsrc_ref src_ref vss 5f
-Cwsrc_cas src_cas vss 5f
-Cwmirror mirror vss 5f
-Cwpcas_top pcas_top vss 5f
-Cwboost boost vss 5f
-Cwpre_nbias pre_nbias vss 5f
-Cwpre_pcas pre_pcas vss 5f
-Cwenb enb vss 5f
 .ends ascwd_bias

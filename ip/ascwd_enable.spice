@@ -56,19 +56,4 @@ xmp_bit3b bit_n3 en_late vdd vdd sg13_hv_pmos w=1u l=0.45u $ 30 fF load
 xmn_bit3a bit_n3 b3 bit3_mid vss sg13_hv_nmos w=1u l=0.45u $ series pair into 30 fF
 xmn_bit3b bit3_mid en_late vss vss sg13_hv_nmos w=1u l=0.45u $ series pair into 30 fF
 
-* wire loads
-Cwdelay_top delay_top vss 5f
-Cwdelay_n delay_n vss 5f
-Cwen_late en_late vss 5f
-Cwset_n set_n vss 5f
-Cwset_mid set_mid vss 5f
-Cwlatch latch vss 5f
-Cwlatch_mid latch_mid vss 5f
-Cwlatch_n latch_n vss 5f
-Cwclear_mid clear_mid vss 5f
-Cwnor_mid nor_mid vss 5f
-Cwbit0_mid bit0_mid vss 5f
-Cwbit1_mid bit1_mid vss 5f
-Cwbit2_mid bit2_mid vss 5f
-Cwbit3_mid bit3_mid vss 5f
 .ends ascwd_enable

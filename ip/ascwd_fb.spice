@@ -5,7 +5,4 @@
 * rppd, 1 um wide for about 0.1% matching, 77 squares for 20 kohm
 XRin vin vn vss rppd w=1u l=76.5u b=0
 XRf vn vout vss rppd w=1u l=76.5u b=0
-
-* wire loads
-Cwvn vn vss 5f
 .ends ascwd_fb

@@ -16,8 +16,4 @@ XM4 v1 mir vdd vdd sg13_hv_pmos w=25u l=2u ng=5
 XM5a tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
 XM5b tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
 XM5c tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
-
-* wire loads
-Cwmir mir vss 5f
-Cwtail tail vss 5f
 .ends ascwd_ota

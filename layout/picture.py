@@ -1,4 +1,4 @@
-"""Picture of the drawn core, written to doc/layout.png"""
+"""Picture of the drawn macro, written to doc/layout.png"""
 
 import os
 import sys
@@ -12,10 +12,10 @@ SOURCE = ROOT / "build" / "layout"
 PICTURE = ROOT / "doc" / "layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-CELLS = ("ascwd_out", "ascwd_dac")
+MACRO = "ascwakedriver"
+NAMES = {"ascwd_enable": "enable", "ascwd_ota": "OTA", "ascwd_fb": "feedback", "ascwd_bias": "bias",
+         "ascwd_dac": "DAC", "ascwd_out": "output stage"}
 NAME_LAYER = (1000, 0)
-NAME_DEPTH = 2.0
-GAP = 8.0
 MARGIN = 2.0
 WIDTH = 1200
 
@@ -24,44 +24,38 @@ WIDTH = 1200
 TEXT_SCALE = 2
 
 
-def read_cell(layout, name):
-    """Copy the only top cell of build/layout/NAME.gds into layout and return the copy."""
-    path = SOURCE / f"{name}.gds"
+def main():
+    path = SOURCE / f"{MACRO}.gds"
     if not path.is_file():
         sys.exit(f"picture: no layout {path.relative_to(ROOT)}, run make layout first")
-    source = db.Layout()
-    source.read(str(path))
-    tops = source.top_cells()
-    if len(tops) != 1 or tops[0].name != name:
-        sys.exit(f"picture: {path.relative_to(ROOT)} must hold exactly one top cell named {name}")
-    cell = layout.create_cell(name)
-    cell.copy_tree(tops[0])
-
-    # drop the port texts, which would crowd the names
-    for index in layout.layer_indexes():
-        shapes = cell.shapes(index)
-        for text in list(shapes.each(db.Shapes.STexts)):
-            shapes.erase(text)
-    return cell
-
-
-def main():
+    print(f"reading {path.relative_to(ROOT)}", flush=True)
     layout = db.Layout()
-    top = layout.create_cell("core")
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != MACRO:
+        sys.exit(f"picture: {path.relative_to(ROOT)} must hold exactly one top cell named {MACRO}")
+    top = tops[0]
     names = layout.layer(*NAME_LAYER)
 
-    # place the cells side by side on one baseline, each name below its cell
-    x = 0.0
-    for name in CELLS:
-        print(f"reading {name}", flush=True)
-        cell = read_cell(layout, name)
-        bbox = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bbox.left, -bbox.bottom)))
-        anchor = db.DTrans(x + bbox.width() / 2, -NAME_DEPTH)
-        text = db.DText(name, anchor)
-        text.halign, text.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignTop
+    # drop the port texts, which would crowd the names
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            shapes = cell.shapes(index)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
+
+    # name each leaf at its centre
+    placed = set()
+    for instance in top.each_inst():
+        name = instance.cell.name
+        if name not in NAMES:
+            sys.exit(f"picture: {MACRO} places a cell {name} that has no name in the picture")
+        text = db.DText(NAMES[name], db.DTrans(instance.dbbox().center().to_v()))
+        text.halign, text.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignCenter
         top.shapes(names).insert(text)
-        x += bbox.width() + GAP
+        placed.add(name)
+    if placed != set(NAMES):
+        sys.exit(f"picture: {MACRO} does not place {', '.join(sorted(set(NAMES) - placed))}")
 
     # render with the kit's layer colours and the names in black
     view = lay.LayoutView()
@@ -78,7 +72,6 @@ def main():
 
     # save the picture
     area = top.dbbox().enlarged(MARGIN)
-    area = db.DBox(area.left, area.bottom - 2 * NAME_DEPTH, area.right, area.top)
     height = round(WIDTH * area.height() / area.width())
     PICTURE.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(PICTURE), WIDTH, height, 1, 1, 1 / TEXT_SCALE, area, False)

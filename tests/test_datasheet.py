@@ -611,7 +611,7 @@ def noise_raw(path, resistors, points=3, written=None):
     total = [60e-9, 45e-9, 40e-9]
     lines = ["Title: noise", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
              "No. Variables: 3", f"No. Points: {points}", "Variables:", "\t0\tfrequency\tfrequency",
-             "\t1\tonoise_spectrum\tvoltage", "\t2\trppd_noise\tvoltage", "Values:"]
+             "\t1\tonoise_spectrum\tvoltage", "\t2\tonoise_n.xdut.xfb.x0.nr1\tvoltage", "Values:"]
     for point in range(points if written is None else written):
         lines += [f" {point}\t{frequency[point]:e}", f"\t{total[point]:e}", f"\t{resistors[point]:e}"]
     path.write_text("\n".join(lines) + "\n")

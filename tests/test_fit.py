@@ -293,10 +293,25 @@ def test_model_card_refuses_a_non_finite_value():
 
 
 # schematic readers of the block runs
-def test_miller_devices_and_wire_loads_from_the_schematics():
+def test_miller_devices_from_the_schematic():
     devices = blocks.miller_devices(ROOT / "ip" / "ascwd_out.spice")
     assert devices == {"XCm": "cap_cmim w=39u l=39u", "XRz": "rppd w=1u l=30u b=0"}
-    assert blocks.wire_loads(ROOT / "ip" / "ascwakedriver.spice") == pytest.approx({"v1": 20e-15, "vout": 50e-15})
+
+
+def test_route_loads_of_the_top(tmp_path):
+    print("checking that v1 and vout are read from the route parameters and not swapped")
+    path = tmp_path / "routes.cir"
+    path.write_text("* routes\n.param c_vn = 9.000f\n.param c_v1 = 12.500f\n.param c_vout = 31.250f\n")
+    assert blocks.wire_loads(path) == pytest.approx({"v1": 12.5e-15, "vout": 31.25e-15})
+
+
+@pytest.mark.parametrize("text, message", [(None, "no route capacitance"), (".param c_v1 = 12f\n", "no route capacitance on vout")])
+def test_route_loads_missing_fail(tmp_path, text, message):
+    path = tmp_path / "routes.cir"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.wire_loads(path)
 
 
 def test_miller_devices_of_a_wrong_schematic_fail(tmp_path):

@@ -114,3 +114,22 @@ def test_non_numeric_ascii(raws, tmp_path):
     garbled.write_text("\n".join(lines))
     with pytest.raises(rawfile.RawFileError, match="'1.0e-0x' at point 5 of v\\(out\\) is not a number"):
         rawfile.read(garbled)
+
+
+def test_columns_keep_names_with_spaces_and_repeats(tmp_path):
+    print("checking a noise plot whose contributions hold spaces and repeat a name")
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: noise\nDate: none\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+                    "No. Variables: 4\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+                    "\t1\tonoise_n.x1.nr1_end 1 parasitic shot noise\tvoltage\n"
+                    "\t2\tonoise_n.x1.nr1_end 2 parasitic shot noise\tvoltage\n"
+                    "\t3\tonoise_n.x1.flicker\tvoltage\n"
+                    "Values:\n 0\t1e3\n\t2e-9\n\t3e-9\n\t4e-9\n")
+    names = [name for name, _ in rawfile.read_columns(path)]
+    assert names == ["frequency", "onoise_n.x1.nr1_end 1 parasitic shot noise",
+                     "onoise_n.x1.nr1_end 2 parasitic shot noise", "onoise_n.x1.flicker"]
+    repeated = path.read_text().replace("\t3\tonoise_n.x1.flicker", "\t3\tonoise_n.x1.nr1_end 1 parasitic shot noise")
+    path.write_text(repeated)
+    assert len(rawfile.read_columns(path)) == 4
+    with pytest.raises(rawfile.RawFileError, match="appears twice"):
+        rawfile.read(path)
