@@ -11,7 +11,9 @@ Vin vin_drive 0 sin({vdd/2} 1.05 10k 1u)
 
 .control
 * keep only the last two periods, on an even time grid
-tran 20n 300.98u 101u
+* The record spans exactly two periods less one grid step, so the means below see no leakage of the
+* output's DC level. The 2 ns step also carries the wake through ss_cold, where a 20 ns step stalls.
+tran 2n 300.998u 101u 20n
 linearize v(vout)
 
 * correlate with each harmonic of 10 kHz over the whole record

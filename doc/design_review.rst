@@ -153,3 +153,63 @@ The reviewer of the change also worked these cases and found them to hold: the w
 wake time at every corner and code, a wake with the output far from mid-rail, the race between S1
 closing and MSW opening at WAKE fall, the order at EN fall, headroom and gain at 2.97 V, leakage into
 the QFG node over 100 us at ff_hot, the current budget and the trim range.
+
+Review of the stages beyond the specification
+---------------------------------------------
+
+One reviewer read the specification, the built design and the three stages that the plan adds beyond
+it (the whole macro drawn, control from the 1.2 V core domain, offset trim and supply rejection), by
+hand, and found five faults (N1 to N5). The plan was changed as each row says. N3 and N4 belong to
+stage 1 and are covered by run F, the CI run of ``make check`` on this revision, in which every leaf
+is simulated from its extracted layout. N1, N2 and N5 stay open until the stages that the plan gives
+them are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by (run F, every leaf extracted)
+   * - N1
+     - With VDDL at 0 V and VDD up, both pull-downs of a cross-coupled level shifter are off, and the
+       latch keeps whatever state the ramp left. An EN shifter left high wakes the macro, and a runt on
+       WAKE during a VDDL ramp stores an unsettled Cc.
+     - breaks a row
+     - A VDD-domain detector of VDDL forces every shifter's output low while VDDL is absent or low,
+       judged by transients with VDD up and VDDL at 0 V and with a VDDL ramp.
+     - open, stage 2 (the 1.2 V interface)
+   * - N2
+     - The corners pair vddl with vdd, so no corner drives a shifter's HV pull-down from 1.08 V
+       against a PMOS at 3.63 V, where the two currents are near equal at the flip.
+     - degrades margin, may break the delay
+     - Shifter delay, skew and pulse width are judged with vddl at 1.08 V at every corner, and the
+       pull-downs are sized for that case.
+     - open, stage 2 (the 1.2 V interface)
+   * - N3
+     - Drawing ascwd_enable disarms short_enable_delay and rst_from_set. A patch of the schematic alone
+       no longer matches the drawn cell, so the extraction's match stops the run instead of a row
+       catching the slip.
+     - breaks sign-off
+     - Both patches change ``layout/ascwd_enable.py`` too and are built with ``make layout``, so both
+       views carry the slip. shared_mpr_well and dac_bit1_units patch the new cell scripts.
+     - faults check, 3 of 3 caught: short_enable_delay by powerdown_order and rst_from_set by
+       wake_store_qfg, on the extracted enable network
+   * - N4
+     - In power-down VOUT follows VIN, so a wake for an output at 0.2 V starts near 2.8 V and stalls in
+       class A until WAKE falls. The wake bench's own level (0.25 V below VREF) missed this worst case.
+     - breaks a planned row
+     - The wake bench adds wakes with VOUT at 0.2 V and at VDD - 0.2 V at codes 0 and 15, and the
+       locked wake row judges the worst of all seven. The stored-error and offset figures move to a
+       short deck (``bench/wakestore.sp``) so that the full-scale wakes run at the five corners only.
+     - wake bench: 0.94 us worst (ss_hot, code 15 with VOUT at 0.2 V) against the locked 3 us; 0.58 us
+       worst for the wakes to 0.25 V below VREF
+   * - N5
+     - A fixed offset trim current corrects I/gm1, and gm1 of the input pair scales with absolute
+       temperature, so a part trimmed at 27 C keeps 2.6 to 3.1 mV at VOUT at the ends of the range.
+     - degrades margin, by 2 to 3x
+     - The offset code is found at tt and 27 C and held at the other corners, and the trim step tracks
+       gm1.
+     - open, stage 3 (offset trim)

@@ -122,3 +122,56 @@ window and the bench stopped with an ngspice error instead of printing a trim yi
 sweeps the whole range coarsely at every code, and the fits sort by current and by vbq. With the fault
 applied to a copy, the model bench at tt, ss_hot and ff_cold (core extracted) prints a trim yield of
 16.6 to 63.6 %, which the trim_yield row catches.
+
+Macro routes shorted through the supply stubs
+---------------------------------------------
+
+The first floorplan of the top fed both rows of leaves from one pair of vdd and vss trunks at the top
+of the channel, so the supply stubs of the turned-over bottom row ran up through the whole channel on
+Metal3. The OTA's 2 um vss stub crossed the DAC's columns, and the enable network's vss stub crossed
+the bias block's pcas drop, which joined nine nets into one in a connectivity run of KLayout on the
+routes alone. Each row now has its own pair of trunks on its own side of the channel, the two pairs
+join only at the pins, the DAC's columns sit in a gap clear of both rows, and the nets whose drops
+come from above have their tracks above those whose drops come from below. ``layout/macro.py`` stops
+with the two nets named when two Metal3 drops would touch.
+
+Via3 arrays past the end of their stubs
+---------------------------------------
+
+The first ``signoff run signoff/macro.toml`` failed DRC with 60 errors of V3.c1 (Metal3 endcap
+enclosure of Via3). Each supply stub ended at the middle of its 2 um trunk, while the cut array filled
+the whole trunk, so half the cuts had no Metal3 around them. The stubs now cross the whole trunk. The
+Metal5 strip that joins the output stage's vss strap to the vss trunks also came within 0.2 um of the
+vddo strap (M5.e, 0.24 um), measured by ``ascwd.layoutrules``, and now stops at the middle of the
+upper trunk.
+
+Wake bench read its cases from the wrong plot
+---------------------------------------------
+
+The first full-scale wake bench kept its codes and levels in vectors made with ``compose`` and read
+them by index inside the loop. After ``reset`` and ``tran`` the current plot is the transient, so the
+index read vectors of that plot and the bench ran code 15 at the wrong level and warned about limits.
+The cases now come from ``foreach`` over word lists, which live outside the plots (tt, schematic of
+the other leaves, development run).
+
+Noise share lost with the extracted feedback network
+----------------------------------------------------
+
+The noise bench weighed Rin and Rf by the names of their two schematic devices. Extracted, the network
+is ten rppd segments with Magic's names, so the bench now writes every contribution and
+``ascwd.noiseshare`` sums those of ``xdut.xfb`` in power. The raw file first failed to read, because
+ngspice names the parts of an rppd's noise with spaces ("nr1_end 1 parasitic shot noise") and repeats
+some flicker names of the MOS models. The reader now splits variable lines on tabs, and the noise
+share reads the columns with repeats allowed, using each rppd's total only (28.6 % at tt, every leaf
+extracted, development run).
+
+Distortion bench stalled at ss_cold
+-----------------------------------
+
+With every leaf extracted, the THD bench stopped at ss_cold 35 ns after EN rose, with "timestep too
+small" on ibias, while its 20 ns print step set the simulator's first steps after the EN edge. A
+finer print step carried the wake through but read -62 dB, because the record then no longer spanned
+a whole number of periods and the output's DC level leaked into every harmonic (each harmonic read
+0.27 mV, in a development run). The bench now prints at 2 ns, limits the step to 20 ns and ends its
+record exactly two periods less one grid step after its start, which gives -91.9 dB at ss_cold in
+about 52 s (development run, every leaf extracted).

@@ -30,15 +30,15 @@ temperature range is -20 to 85 C.
  VIN --Rin-- vn --Rf-- VOUT (ascwd_fb)    vn -> ota inn    VREF -> ota inp    VOUT --Cm, Rz-- v1
 ```
 
-| Cell | Contents |
-|---|---|
-| `ascwakedriver` | top level, wires the leaves and carries the estimated wire loads between blocks |
-| `ascwd_fb` | Rin and Rf, 20 kohm rppd each |
-| `ascwd_ota` | NMOS pair, PMOS mirror, 15 uA NMOS tail |
-| `ascwd_out` | M6, M7, replicas MB, MBm and MPB, Cc, S1, S2, MSW, pseudo-resistor MPR, Cm with Rz, power-down clamps (drawn) |
-| `ascwd_dac` | 23 cascoded PMOS units of 0.5 uA, each with its own switch: a base of 8 units and bits of 1, 2, 4 and 8 units into vbq, and the vbq pull-down (drawn) |
-| `ascwd_bias` | cascoded NMOS mirror on IBIAS, the PMOS reference for the DAC, power-down clamps |
-| `ascwd_enable` | HV CMOS gates, the wake latch and an RC delay that orders rst ahead of the clamps |
+| Cell | Contents | Drawn |
+|---|---|---|
+| `ascwakedriver` | top level, wires the leaves; purely structural, with its route capacitance taken from the drawn top | yes, `layout/macro.py` |
+| `ascwd_fb` | Rin and Rf, 20 kohm rppd each | yes |
+| `ascwd_ota` | NMOS pair, PMOS mirror, 15 uA NMOS tail | yes |
+| `ascwd_out` | M6, M7, replicas MB, MBm and MPB, Cc, S1, S2, MSW, pseudo-resistor MPR, Cm with Rz, power-down clamps | yes |
+| `ascwd_dac` | 23 cascoded PMOS units of 0.5 uA, each with its own switch: a base of 8 units and bits of 1, 2, 4 and 8 units into vbq, and the vbq pull-down | yes |
+| `ascwd_bias` | cascoded NMOS mirror on IBIAS, the PMOS reference for the DAC, power-down clamps | yes |
+| `ascwd_enable` | HV CMOS gates, the wake latch and an RC delay that orders rst ahead of the clamps | yes |
 
 ## Pins
 
@@ -62,14 +62,16 @@ stage works in class A: MSW holds the QFG node at vbq, the gate voltage of the r
 the DAC current, and S2 holds the other plate of Cc at vbp, the gate voltage of the PMOS replica MPB.
 Cc thus stores the quiescent difference of the two replicas whatever the output is doing. When WAKE
 falls, MSW and S2 open and S1 joins the plate to v1, so v1 and the QFG node move together and the
-stage works in class AB. The output is within 0.1 % of its final value at most 0.59 us after EN rises
-(run D).
+stage works in class AB. The output is within 0.1 % of its final value at most 0.94 us after EN rises
+(run F, code 15 with the output at 0.2 V at ss_hot). A wake to 0.25 V below VREF takes at most 0.58 us
+(run F), because in power-down VOUT follows VIN and a wake to either end of the range starts about
+1.4 V away from its final value.
 
-Lower EN to power down. The enable network raises rst 6.7 to 11.1 ns (run D) before it sets the clamps,
+Lower EN to power down. The enable network raises rst 6.9 to 11.4 ns (run F) before it sets the clamps,
 so S1 opens and MSW closes before v1 is pulled to VDDO. Then the bias lines are clamped, vbq is pulled
 to VSS, and the plate of Cc is pulled to VSS through a 150 kohm rppd, so both plates of Cc start the
 next wake at 0 V and the two replica diodes, not the DAC current, charge it. VOUT is left at high
-impedance, so it follows VIN through Rf and Rin and carries a kick of 0.21 to 0.28 V (run D) from v1
+impedance, so it follows VIN through Rf and Rin and carries a kick of 0.21 to 0.28 V (run F) from v1
 through Cm. Open the ADC's sampling switch before EN falls.
 
 EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run D, code 8), still
@@ -135,52 +137,63 @@ trimmed code (trim_samples.csv).
 
 ## Results
 
-Every figure below is from run D, the CI run of `make check` on this revision. In it
+Every figure below is from run F, the CI run of `make check` on a clean clone of this revision. In it
 `signoff run signoff/ascwakedriver.toml` simulates the whole macro at the five corners of
-`signoff/corners.limits.toml`, with the output stage and the DAC extracted from their layout
-(capacitance only) and the other blocks as schematics with estimated wire loads (5 fF inside a block,
-20 fF between blocks, 50 fF on VOUT). Rows with samples use 20 fixed-seed mismatch samples at the
-typical corner. `signoff run signoff/core.toml` judges the drawn cells alone. The two model rows come
-from the model bench, which fits the Verilog-A model at each corner and compares it with the same
-netlist. The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum
-values from the same run, and its typical curves.
+`signoff/corners.limits.toml`, with every leaf extracted from its layout (capacitance only) and the
+top's route capacitance from its drawn routes (`build/layout/routes.cir`). Rows with samples use 20
+fixed-seed mismatch samples at the typical corner. `signoff/core.toml`, `signoff/amplifier.toml`,
+`signoff/bias.toml` and `signoff/enable.toml` judge the drawn leaves alone, and `signoff/macro.toml`
+judges the drawn top, extracted whole. The two model rows come from the model bench, which fits the
+Verilog-A model at each corner and compares it with the same netlist. The datasheet,
+`doc/datasheet.rst`, gives every row with its minimum, typical and maximum values from run D, with the
+core extracted and the other leaves as schematics, and has not been redrawn from run F.
 
-| Row | Limit | Worst (run D) | Where | Netlist |
+| Row | Limit | Worst (run F) | Where | Netlist |
 |---|---|---|---|---|
-| Duty cycle error, typical corner | at most 0.1 % | 0.0002 % | tt | core extracted |
-| Duty cycle error, every corner | at most 0.1 % | 0.0002 % | ff_cold | core extracted |
-| Step settling to 0.1 %, 0.5 V into 5 pF, codes 0 and 15 | at most 1.0 us | 0.40 us | ss_hot | core extracted |
-| Wake, EN rising to 0.1 % of final | at most 3 us (stretch 1.5 us) | 0.59 us | ss_hot | core extracted |
-| Phase margin, codes 0 and 15 | at least 55 deg | 82.4 deg | ff_hot, code 0 | core extracted |
-| Output-stage current after trim | 54 to 66 uA | 58.2 to 61.7 uA | corners | core extracted |
-| Output-stage current after trim, 20 samples | 54 to 66 uA | 58.4 to 61.8 uA | tt | core extracted |
-| Output-stage current before trim (code 8) | printed | 61.4 to 66.0 uA (corners), 60.2 to 66.3 uA (samples) | | core extracted |
-| Active supply current, code 15 | at most 220 uA | 137.0 uA | tt | core extracted |
-| Power-down supply current | at most 1 uA | 0.006 uA | ff_hot | core extracted |
-| Gain error, 0.2 V to 2.77 V | at most 1 % | 0.21 % | ss_hot | core extracted |
-| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | -90.1 dB | ff_cold | core extracted |
-| Model settling time against the extracted core | within 15 % | 7.5 % | ff_hot | model against core extracted |
+| Duty cycle error, typical corner | at most 0.1 % | 0.0002 % | tt | every leaf extracted |
+| Duty cycle error, every corner | at most 0.1 % | 0.0002 % | ff_cold | every leaf extracted |
+| Step settling to 0.1 %, 0.5 V into 5 pF, codes 0 and 15 | at most 1.0 us | 0.40 us | ss_hot | every leaf extracted |
+| Wake, EN rising to 0.1 % of final, VOUT at 0.2 V, VDD - 0.2 V and 0.25 V below VREF | at most 3 us (stretch 1.5 us) | 0.94 us | ss_hot, code 15 at 0.2 V | every leaf extracted |
+| Phase margin, codes 0 and 15 | at least 55 deg | 82.7 deg | ff_hot, code 0 | every leaf extracted |
+| Output-stage current after trim | 54 to 66 uA | 58.3 to 61.7 uA | corners | every leaf extracted |
+| Output-stage current after trim, 20 samples | 54 to 66 uA | 58.4 to 61.8 uA | tt | every leaf extracted |
+| Active supply current, code 15 | at most 220 uA | 137.1 uA | tt | every leaf extracted |
+| Power-down supply current | at most 1 uA | 0.006 uA | ff_hot | every leaf extracted |
+| Gain error, 0.2 V to 2.77 V | at most 1 % | 0.21 % | ss_hot | every leaf extracted |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | THD_WORST | THD_WHERE | every leaf extracted |
+| Model settling time against the extracted netlist | within 15 % | 7.4 % | ff_hot | model against every leaf extracted |
 
 The project adds its own rows, from the same run:
 
-| Row | Limit | Worst (run D) | Where | Netlist |
+| Row | Limit | Worst (run F) | Where | Netlist |
 |---|---|---|---|---|
-| Quiescent-current shift after a wake at 0.2 V or VDD - 0.2 V | at most 10 % | 2.6 % | ff_cold | core extracted |
-| QFG node against settled vbq at WAKE fall | at most 2 mV | 0.46 mV | ss_hot | core extracted |
-| Cc plate against settled vbp at WAKE fall | at most 2 mV | 1.14 mV | ss_hot | core extracted |
-| Lowest of qfg, vc and vbq as EN rises | at least -0.1 V | -0.043 V | ff_cold | core extracted |
-| Supply current with a WAKE pulse in power-down | at most 1 uA | 0.012 uA | ss_cold | core extracted |
-| Lowest QFG voltage at power-down entry | at least -0.1 V | -0.059 V | ff_hot | core extracted |
-| rst ahead of en as EN falls | at least 3 ns | 6.7 ns | ff_cold | core extracted |
-| Phase margin in class A (EN without WAKE), codes 0 and 15 | at least 55 deg | 66.6 deg | ff_hot, code 0 | core extracted |
-| Class-A phase margin at code 0, 20 samples | at least 55 deg | 71.0 deg | tt | core extracted |
+| Quiescent-current shift after a wake at 0.2 V or VDD - 0.2 V | at most 10 % | 2.7 % | ff_cold | every leaf extracted |
+| QFG node against settled vbq at WAKE fall (wakestore bench) | at most 2 mV | 0.48 mV | ss_hot | every leaf extracted |
+| Cc plate against settled vbp at WAKE fall (wakestore bench) | at most 2 mV | 1.17 mV | ss_hot | every leaf extracted |
+| Lowest of qfg, vc and vbq as EN rises, seven wakes | at least -0.1 V | -0.043 V | ff_cold | every leaf extracted |
+| Supply current with a WAKE pulse in power-down | at most 1 uA | 0.012 uA | ss_cold | every leaf extracted |
+| Lowest QFG voltage at power-down entry | at least -0.1 V | -0.059 V | ff_hot | every leaf extracted |
+| rst ahead of en as EN falls | at least 3 ns | 6.9 ns | ff_cold | every leaf extracted |
+| Phase margin in class A (EN without WAKE), codes 0 and 15 | at least 55 deg | 66.9 deg | ff_hot, code 0 | every leaf extracted |
+| Class-A phase margin at code 0, 20 samples | at least 55 deg | 70.5 deg | tt | every leaf extracted |
 | Trim yield, 500 samples of DAC unit and replica mismatch, within 10 % of 60 uA after trim | at least 99 % | 100 % | every corner | model |
-| Step settling, 20 samples | at most 1.0 us | 0.33 us | tt | core extracted |
-| QFG node and Cc plate at WAKE fall, 20 samples | at most 2 mV | 0.07 and 0.16 mV | tt | core extracted |
-| Output offset sigma, VOUT - VREF with VIN at VREF, code 8, 20 samples (stretch) | at most 5 mV | 5.49 mV, missed | tt | core extracted |
-| DAC step between adjacent codes, DAC alone (`signoff/core.toml`) | at least 0.25 uA | 0.4999 uA | ff_hot | extracted |
-| M7 current over DAC current in class A, stage alone (`signoff/core.toml`) | 5.5 to 13 | 6.36 to 6.69 | ss_hot, ff_cold | extracted |
-| Area of ascwd_out and ascwd_dac | at most 3600 and 1400 um2 | 3403 and 1289 um2 | | layout |
+| Step settling, 20 samples | at most 1.0 us | 0.33 us | tt | every leaf extracted |
+| QFG node and Cc plate at WAKE fall, 20 samples (wakestore bench) | at most 2 mV | 0.07 and 0.17 mV | tt | every leaf extracted |
+| Output offset sigma, VOUT - VREF with VIN at VREF, code 8, 20 samples (stretch) | at most 5 mV | 5.36 mV, missed | tt | every leaf extracted |
+
+The drawn cells are judged alone in their own configurations, from the same run:
+
+| Row | Configuration | Limit | Worst (run F) | Where | Netlist |
+|---|---|---|---|---|---|
+| DAC step between adjacent codes, DAC alone | core | at least 0.25 uA | 0.4999 uA | ff_hot | ascwd_dac extracted |
+| M7 current over DAC current in class A, stage alone | core | 5.5 to 13 | 6.36 to 6.69 | ss_hot, ff_cold | ascwd_out extracted |
+| OTA systematic input offset, v1 held at M6's gate voltage for 60 uA | amplifier | within 1 mV | 0.54 mV | ss_hot | ascwd_ota extracted |
+| Rf over Rin against 1, links included | amplifier | within 0.05 % | -0.0007 % | ff_cold | ascwd_fb extracted with wire resistance |
+| One DAC unit's current from the bias block, 10 uA at ibias | bias | 0.45 to 0.55 uA | 0.511 uA | ff_hot | ascwd_bias extracted |
+| rst ahead of en as en_in falls, 50 fF loads | enable | 3 to 16 ns | 6.6 ns | ff_cold | ascwd_enable extracted |
+| Gain after a wake, VOUT step over a 105 mV VIN step | macro | -0.97 to -0.93 | -0.956 | ss_hot | top extracted whole |
+| Area of ascwd_out, ascwd_dac, ascwd_ota, ascwd_fb, ascwd_bias and ascwd_enable | core, amplifier, bias, enable | 3600, 1400, 1200, 800, 2000 and 2000 um2 | 3403, 1289, 617, 555, 1750 and 1117 um2 | | layout |
+| Area of the macro | macro | at most 15,000 um2 | 13,881 um2 | | layout |
 
 The specification sets no limit on the output offset, so its row is a stretch row that is printed and
 gates nothing. The offset is that of the first stage, about 2.8 mV sigma at its input, doubled by the
@@ -199,13 +212,15 @@ layout).
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: one duty cycle of the whole macro at the typical corner |
-| `make layout` | draws ascwd_out and ascwd_dac into build/layout and prints the two kit rules that they are drawn to |
+| `make layout` | draws the six leaves and the top into build/layout, prints the two kit rules that each is drawn to, extracts the top's routes with Magic into `build/layout/routes.cir` and writes the top's LEF abstract |
 | `make model` | compiles the Verilog-A model into build/model with OpenVAF |
 | `make check` | the Python tests, then the layout and `signoff run` on every configuration in `signoff/`, then the open items |
 | `make datasheet` | runs the wake, loop and noise benches at tt and the model bench at ss_hot and ff_cold, then writes the datasheet's table from the values that `make check` left, and its curves |
 | `make crossings` | the shortest benches at the eight crossings outside the locked corners, outside CI, written to `doc/crossings_figures.rst` |
 
-`.ci/run` installs the Python packages, builds the layout and the model, and runs `make check`. The
+`.ci/run` installs the Python packages, builds the layout and the model, and runs `make check`.
+Magic must be on the path as well, because `make layout` extracts the top's routes and writes its LEF
+with it. The
 benches are plain ngspice decks in `bench/`, and `signoff sim signoff/ascwakedriver.toml BENCH --corner tt`
 runs one of them while you design. `layout/picture.py` redraws `doc/layout.png` from the built GDS files.
 
@@ -217,43 +232,82 @@ own reader, which fails on every one of those cases.
 
 ## Layout
 
-`layout/core.py` places the kit's PCells and draws straight Metal1 to Metal3 straps, and
-`signoff run signoff/core.toml` passes DRC and LVS on both cells and extracts them. In ascwd_out, M7
-shares one row of 6 um fingers with its replicas MB and MBm in the centre, and M6 one row of 10 um
-fingers with MPB in the centre, each row with a dummy finger at both ends. MPRa and MPRb sit in n-wells
-of their own, tied to their own sources. Cc (0.6 pF) has qfg on its top plate, so that the bottom
-plate's substrate capacitance loads the driven plate. The DAC's 23 units form a 3 by 9 common-centroid
-array inside a ring of dummy units, point-symmetric about the bit-0 unit, so every group's centroid lies
-on the array centre.
+Every cell is drawn by its own short script in `layout/`, which places the kit's PCells with the
+primitives of `layout/primitives.py` (PCell placement, gate head, via stack, wire, label and ties) and
+measures the two kit rules that it is drawn to with `ascwd.layoutrules`. `make layout` writes the GDS
+files to build/layout. The leaves keep their wiring on Metal1 to Metal3 except where a MIM capacitor
+brings its plates up to Metal5 and TopMetal1, and each leaf brings its ports to Metal3 pads on its bottom
+edge, except the output stage, whose ports the top reaches through via stacks.
 
-![Layout of ascwd_out and ascwd_dac, drawn by layout/picture.py from the built GDS files](doc/layout.png)
+| Cell | Matching |
+|---|---|
+| ascwd_ota | M1 and M2 as eight 5 um fingers in one row, ABBA ABBA, with a dummy at each end; M3 and M4 as ten fingers ABBAABBAAB with dummies, the best order that one row of shared diffusions allows; the three tail units in a row with dummies |
+| ascwd_fb | Rin and Rf each cut into four rppd segments of 19.125 um, interleaved ABBAABBA between two dummy segments, joined on Metal1 with no vias in the chain |
+| ascwd_bias | xmpm and xmpc as 20 columns of a DAC unit's mirror (1 x 4 um) under its cascode (1 x 1 um), with a dummy column at each end; the ten NMOS unit fingers in one row, B I R C B B C R I B, with a dummy at each end |
+| ascwd_enable | none; the 200 fF delay capacitor beside its 97 um rppd in five segments, and the gates in one PMOS row over one NMOS row |
+| ascwd_out | M7 in one row of 6 um fingers with MB and MBm in the centre, M6 in one row of 10 um fingers with MPB in the centre, each with a dummy at both ends; MPRa and MPRb in n-wells of their own |
+| ascwd_dac | the 23 units in a 3 by 9 common-centroid array inside a ring of dummy units, point-symmetric about the bit-0 unit |
+
+The scripts print the centroid offsets of their matched groups. Every offset is 0 um except M3 against
+M4 in the OTA, 0.48 um (a fifth of a finger pitch), from `make layout` in run F.
+
+The top, `layout/macro.py`, places the six leaf GDS files as instances. The output stage stands at the
+right, with a routing channel to its left at the height of its ports. The enable network and the OTA
+lie below the channel, turned over so that their pins face up, and the feedback network and the bias
+block above it. The DAC lies on its side above the output stage and brings its pins down a gap beside
+it. Every route drops on Metal3 from a pin to a Metal4 track of its own. Each row of leaves has its own
+2 um vdd and vss trunks on its side of the channel, so that no supply crosses the channel. The output
+stage's VDDO and VSS run on 2 um Metal5 straps of their own to the left edge, and its VSS joins the
+other leaves' VSS only at the vss pin. The 13 ports are labelled pins on the left edge (Metal4, and
+Metal5 for vss and vddo). Magic writes the LEF abstract, `build/layout/ascwakedriver.lef`, from the
+GDS.
+
+![The drawn macro, drawn by layout/picture.py from the built GDS files](doc/layout.png)
 
 | Cell | Size | Largest N+ to substrate tie (LU.b) | Smallest space beside a wide line |
 |---|---|---|---|
+| ascwakedriver | 157.9 x 87.9 um (13,881 um2) | 9.2 um | 0.245 um on Metal1, 0.80 um on Metal3, 0.35 um on Metal4, 1.2 um on Metal5 |
 | ascwd_out | 65.2 x 52.2 um | 9.2 um | 0.60 um on Metal1, 3.8 um on Metal5 |
 | ascwd_dac | 29.1 x 44.2 um | 1.9 um | 1.01 um on Metal1 |
+| ascwd_bias | 49.7 x 35.2 um | 2.9 um | 1.01 um on Metal1 |
+| ascwd_enable | 50.8 x 22.0 um | 2.9 um | 0.47 um on Metal1 |
+| ascwd_ota | 31.5 x 19.6 um | 5.9 um | 0.245 um on Metal1 |
+| ascwd_fb | 21.5 x 25.8 um | no N+ Activ, so LU.b does not apply | 0.25 um on Metal1 |
 
-The rule figures are from run D, measured on the drawn GDS by `ascwd.layoutrules`, which
-`layout/core.py` runs.
-Magic gives each rppd body a net of its own, so the body capacitance of Rz and of the plate clamp
-resistor (about 5 and 22 fF) is not in the extracted netlist.
+The rule figures are from `make layout` in run F, measured on the drawn GDS by `ascwd.layoutrules`.
+
+The benches simulate each leaf from its own extraction (capacitance only) and the top from its
+structural schematic, because a flat extraction of the top renames the inner nets that the benches
+probe. The routes of the top are carried by their capacitance instead. `make layout` writes the routes
+alone to `build/layout/ascwakedriver_routes.gds`, Magic extracts them, and `ascwd.routecap` writes one
+`.param c_NET` a net to `build/layout/routes.cir`. Each capacitance is the route's capacitance to
+everything else, with a coupling capacitor counted in full on both of its nets, and without the leaves
+below, whose own extractions hold their wiring. The bench fixture `bench/macro.cir`, the loop bench and
+the model bench read that file, so a moved block cannot leave a stale value in use. In run F the
+routes carry 2.0 fF (vin) to 25.0 fF (bit_n1), 5.1 fF on v1 and 15.9 fF on vout.
+Magic gives each rppd body a net of its own, so the body capacitance of the rppd resistors is not in
+the extracted netlists.
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and each
-is caught in run D.
+is caught in run F. A patch of a drawn cell changes its drawing script as well as its schematic and is
+built with `make layout`, so that the extracted cell carries the slip and the extraction's match still
+passes.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `short_enable_delay.patch` | the enable delay resistor drawn ten times too short | powerdown_order (supply bench) |
+| `short_enable_delay.patch` | the enable delay resistor written and drawn ten times too short | powerdown_order (supply bench) |
 | `dac_bit1_units.patch` | bit 1 of the DAC written and drawn with six units instead of two | trim_yield (model bench) |
-| `rst_from_set.patch` | the rst gate driven from the wake latch's set input instead of WAKE | wake_store_qfg (wake bench) |
+| `rst_from_set.patch` | the rst gate written and drawn on the wake latch's set input instead of WAKE | wake_store_qfg (wakestore bench) |
 | `shared_mpr_well.patch` | MPRa and MPRb drawn in one n-well | LVS of ascwd_out (`signoff/core.toml`) |
 
 ## Status
 
-The whole macro meets every locked row at the five corners with its core drawn and extracted, the
-model agrees with the extracted core on settling at every corner, and the drawn core signs off alone.
-Both configurations end in `SIGNOFF PASS` in run D, and `signoff/pending` is empty. The one stretch row
-that is missed, the output offset sigma, gates nothing. `doc/design_review.rst` holds the design
-review, `doc/failures.rst` the failures met on the way and `doc/crossings.rst` the crossings.
+The whole macro is drawn. Its six leaves pass DRC and LVS alone and inside the top, the top passes DRC
+and LVS and has its LEF abstract, and every locked row and every row of the project's own is met at
+the five corners with every leaf simulated from its extracted layout. Every configuration in
+`signoff/` ends in `SIGNOFF PASS` in run F, and `signoff/pending` is empty. The one stretch row that
+is missed, the output offset sigma, gates nothing. `doc/design_review.rst` holds the design review,
+in which N1, N2 and N5 stay open for the 1.2 V interface and the offset trim, `doc/failures.rst` the
+failures met on the way and `doc/crossings.rst` the crossings.
