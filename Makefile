@@ -10,7 +10,9 @@ RUN ?= D
 CURVES_RUN ?= E
 LEAVES := $(patsubst layout/%.py,%,$(wildcard layout/ascwd_*.py))
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes and deletes fixed names in the temporary folder, so every KLayout run
+# gets a folder of its own to keep parallel builds (the planted faults) apart.
+KLAYOUT_ENV := tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 

@@ -183,10 +183,10 @@ Electrical characteristics
 --------------------------
 
 Every figure in the tables is from run |run|, the CI run of this revision. ``signoff run`` simulates
-the whole macro at the five corners of the specification with ascwd_out and ascwd_dac extracted from
-their layout and the other cells as schematics with estimated wire loads (5 fF inside a cell, 20 fF between cells, 50 fF on VOUT).
-Rows with mismatch use fixed-seed samples at the typical corner. A second configuration judges the two
-drawn cells alone.
+the whole macro at the five corners of the specification with every leaf cell extracted from its
+layout and the route capacitance of the drawn top on every net between cells. Rows with mismatch use
+fixed-seed samples at the typical corner. A second configuration judges the output stage and the DAC
+alone.
 
 In each table, Typ is the value at the typical corner (tt), and Min and Max span the corners that the
 row is judged at. For mismatch lines Typ is the mean of the samples. A limit is set either by the
@@ -226,21 +226,21 @@ step and trim curves come from the model bench at a slow and a fast corner.
    :alt: EN, WAKE and VOUT against time from the rise of EN
 
    Wake from power-down at code 8 and |curve_corner|, with the output 0.25 V below VREF. Whole macro,
-   ascwd_out and ascwd_dac from their extracted layout, run |curves_run|.
+   every leaf from its extracted layout, run |curves_run|.
 
 .. figure:: datasheet_step.png
-   :alt: VOUT after a 0.5 V step, model and extracted core, codes 0 and 15
+   :alt: VOUT after a 0.5 V step, model and extracted layout, codes 0 and 15
 
    The 0.5 V step of the step testbench at |slow_corner| and |fast_corner|, codes 0 and 15.
-   Verilog-A model (dashed) against the whole macro with ascwd_out and ascwd_dac from their extracted
-   layout (solid), run |curves_run|.
+   Verilog-A model (dashed) against the whole macro with every leaf from its extracted layout (solid),
+   run |curves_run|.
 
 .. figure:: datasheet_loop.png
    :alt: Loop gain and phase against frequency at codes 0 and 15
 
    Loop gain and phase in class AB at codes 0 and 15 and |curve_corner|, from a Tian probe at the
-   inverting input of the first stage. Whole macro, ascwd_out and ascwd_dac from their extracted
-   layout, run |curves_run|.
+   inverting input of the first stage. Whole macro, every leaf from its extracted layout, run
+   |curves_run|.
 
 .. figure:: datasheet_trim.png
    :alt: Output-stage current against code before and after trim
@@ -253,8 +253,7 @@ step and trim curves come from the model bench at a slow and a fast corner.
    :alt: Output noise density against frequency, total and the part of Rin and Rf
 
    Output noise density at code 8 and |curve_corner|, enabled and woken, with the wake latch and the QFG
-   node held at their DC levels. Whole macro, ascwd_out and ascwd_dac from their extracted layout, run
-   |curves_run|. This is an estimate from .noise, because ngspice has no periodic noise analysis and
+   node held at their DC levels. Whole macro, every leaf from its extracted layout, run |curves_run|. This is an estimate from .noise, because ngspice has no periodic noise analysis and
    the wake switches are clocked.
 
 The noise figures below are from the same estimate. Rin and Rf are the kit's rppd resistors, and their
@@ -288,16 +287,17 @@ share shows that the resistor model contributes its thermal noise.
 Layout
 ------
 
-Only the output stage and the DAC are drawn. The bias, the first stage, the feedback resistors and the
-enable network exist as schematics, so the macro cannot yet be placed as one layout. ``signoff run``
-checks both drawn cells for DRC and LVS in the kit's decks, and their areas are rows of the second
-table.
+The whole macro is drawn, 157.9 by 87.9 um (13,881 um2), with its six leaf cells placed as instances
+and its 13 pins on the left edge, and Magic writes its LEF abstract from the GDS. ``signoff run`` checks
+every leaf and the top for DRC and LVS in the kit's decks. The areas of the output stage and the DAC are
+rows of the second table, and those of the other leaves and of the top are rows of their own
+configurations, which the README lists.
 
 .. figure:: layout.png
-   :alt: Layout of ascwd_out and ascwd_dac
+   :alt: Layout of the whole macro with its six leaf cells named
 
-   ascwd_out and ascwd_dac as drawn by layout/core.py, pictured by layout/picture.py from the GDS that
-   ``make layout`` writes.
+   The macro as drawn by layout/macro.py and the leaf scripts, pictured by layout/picture.py from the
+   GDS that ``make layout`` writes.
 
 In ascwd_out, M7 and its replicas MB and MBm share one row of fingers with the replicas in the centre,
 and M6 and MPB share another in the same way, each row with a dummy finger at both ends. The two halves

@@ -175,3 +175,12 @@ a whole number of periods and the output's DC level leaked into every harmonic (
 0.27 mV, in a development run). The bench now prints at 2 ns, limits the step to 20 ns and ends its
 record exactly two periods less one grid step after its start, which gives -91.9 dB at ss_cold in
 about 52 s (development run, every leaf extracted).
+
+Parallel layout builds removed each other's PCell files
+-------------------------------------------------------
+
+A clean-clone CI run failed the faults check, because the build of dac_bit1_units stopped in the kit's
+PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes a
+preprocessed copy of each PCell module under a fixed name in the temporary folder and deletes it after
+loading, and signoff builds the planted faults at the same time, so one build deleted the file that
+another was about to load. Every KLayout run of the Makefile now gets a temporary folder of its own.
