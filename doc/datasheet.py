@@ -26,7 +26,8 @@ from ascwd.settle import find_edges
 VALUES = ("build/signoff/ascwakedriver/spec/values.csv", "build/signoff/core/spec/values.csv")
 CONFIGS = ("signoff/ascwakedriver.toml", "signoff/core.toml")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = ("schematic", "layout")
+# signoff writes "configured" where every cell runs as its configuration sets it, here from its layout
+NETLISTS = ("schematic", "layout", "configured")
 PARASITICS = {"c": "capacitance", "rc": "resistance and capacitance"}
 GEOMETRY = ("area_um2", "width_um", "height_um")
 STATISTICS = ("sigma/mean", "3sigma", "sigma", "mean")
@@ -545,12 +546,16 @@ def plot_trim(model_folder, corners, samples, limits, run):
 
 
 def plot_noise(path, run, source):
-    variables = read_raw(path, CURVES_HINT)
-    frequency = real(variables, "frequency")
-    total = real(variables, "onoise_spectrum")
+    # The noise plot may repeat a contribution's name, so it is read as columns.
+    print(f"reading {path}")
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: no such file; {CURVES_HINT}")
     try:
-        resistors = noiseshare.feedback_noise(list(variables.items()))
-    except noiseshare.NoiseError as error:
+        columns = rawfile.read_columns(path)
+        frequency = noiseshare.column(columns, "frequency")
+        total = noiseshare.column(columns, "onoise_spectrum")
+        resistors = noiseshare.feedback_noise(columns)
+    except (rawfile.RawFileError, noiseshare.NoiseError) as error:
         raise DatasheetError(f"{path}: {error}") from None
     if not (np.all(np.isfinite(total)) and np.all(total > 0)):
         raise DatasheetError(f"{path}: the output noise density is not finite and positive at every frequency")
@@ -583,7 +588,11 @@ def curves(arguments, configs):
     noise_log = folder / "noise" / corner / "run.log"
     print(f"reading {noise_log}")
     noise = read_printed(noise_log)
-    share = printed(noise, "rppd_share_pct", noise_log)
+
+    # take the share from the bench's post script, ascwd.noiseshare
+    share_log = folder / "noise" / corner / "post.log"
+    print(f"reading {share_log}")
+    share = printed(read_printed(share_log), "rppd_share_pct", share_log)
     if not share > 0:
         raise DatasheetError(f"{noise_log}: Rin and Rf carry {share}% of the output noise; the rppd model makes no noise")
     quoted = {

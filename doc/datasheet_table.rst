@@ -1,8 +1,8 @@
-.. Written by doc/datasheet.py from run D; do not edit.
+.. Written by doc/datasheet.py from run F; do not edit.
 
-.. |run| replace:: D
+.. |run| replace:: F
 
-.. list-table:: signoff/ascwakedriver.toml: ascwd_dac and ascwd_out extracted from the layout (capacitance), ascwd_enable, ascwd_bias, ascwd_fb and ascwd_ota as schematics
+.. list-table:: signoff/ascwakedriver.toml: ascwd_bias, ascwd_dac, ascwd_enable, ascwd_fb, ascwd_ota and ascwd_out extracted from the layout (capacitance)
    :header-rows: 1
    :widths: 30 18 8 8 8 5 9 9 8 4
 
@@ -18,234 +18,234 @@
      - Run
    * - Worst sampled error of a duty cycle, 3 us after EN and 1 us after a 0.5 V step, as a share of the step (``function_tt``)
      - tt
-     - 0.0002004
-     - 0.0002004
-     - 0.0002004
+     - 0.0002003
+     - 0.0002003
+     - 0.0002003
      - %
      - at most 0.1
      - specification
      - extracted
-     - D
+     - F
    * - Worst sampled error of a duty cycle, 3 us after EN and 1 us after a 0.5 V step, as a share of the step (``function``)
      - 5 corners
-     - 0.0001994
-     - 0.0002004
-     - 0.0002015
+     - 0.0001993
+     - 0.0002003
+     - 0.0002014
      - %
      - at most 0.1
      - specification
      - extracted
-     - D
+     - F
    * - 0.5 V output step into 5 pF to within 0.1% of the step, worst of rising and falling (``settle``)
      - 5 corners
-     - 0.2508
-     - 0.3177
-     - 0.4037
+     - 0.2513
+     - 0.3181
+     - 0.4041
      - us
      - at most 1
      - specification
      - extracted
-     - D
+     - F
    * - EN rising to the output within 0.1% of its final value (``wake``)
      - 5 corners
-     - 0.5015
-     - 0.5361
-     - 0.5850
+     - 0.8120
+     - 0.8483
+     - 0.9376
      - us
      - at most 3
      - specification
      - extracted
-     - D
+     - F
    * - EN rising to the output within 0.1% of its final value (``wake_fast``)
      - 5 corners
-     - 0.5015
-     - 0.5361
-     - 0.5850
+     - 0.8120
+     - 0.8483
+     - 0.9376
      - us
      - at most 1.5
      - specification, stretch
      - extracted
-     - D
+     - F
    * - Phase margin of the gain of -1 loop with 5 pF load, DAC codes 0 and 15 (``phase_margin``)
      - code 0, 5 corners
-     - 82.40
-     - 88.66
-     - 94.54
+     - 82.71
+     - 88.94
+     - 94.80
      - deg
      - at least 55
      - specification
      - extracted
-     - D
+     - F
    * -
      - code 15, 5 corners
-     - 92.82
-     - 98.86
-     - 104.6
+     - 93.06
+     - 99.07
+     - 104.8
      - deg
      - at least 55
      - specification
      - extracted
-     - D
+     - F
    * - Output-stage supply current after trim, output at mid-rail (``trim``)
      - 5 corners
-     - 58.23
-     - 59.69
-     - 61.72
+     - 58.30
+     - 59.73
+     - 61.74
      - uA
      - 54 to 66
      - specification
      - extracted
-     - D
+     - F
    * - Output-stage supply current after trim, 20 mismatch samples at the typical corner (``trim_mismatch``)
      - 20 mismatch samples at tt, mean as typical
-     - 58.44
-     - 60.22
-     - 61.79
+     - 58.40
+     - 59.79
+     - 61.77
      - uA
      - 54 to 66
      - specification
      - extracted
-     - D
+     - F
    * - Current from VDD and VDDO, enabled, output at mid-rail, no load, DAC code 15 (``supply_active``)
      - tt
-     - 137.0
-     - 137.0
-     - 137.0
+     - 137.1
+     - 137.1
+     - 137.1
      - uA
      - at most 220
      - specification
      - extracted
-     - D
+     - F
    * - Current from VDD and VDDO with EN low (``supply_powerdown``)
      - ff_hot
-     - 0.005636
+     - 0.006302
      -
-     - 0.005636
+     - 0.006302
      - uA
      - at most 1
      - specification
      - extracted
-     - D
+     - F
    * - Worst deviation of the gain for outputs from 0.2 V to 2.77 V from -Rf/(Rin+1 kohm), with this corner's resistor values, offset excluded (``gain``)
      - ss_cold and ss_hot
-     - 0.1608
+     - 0.1600
      -
-     - 0.2115
+     - 0.2099
      - %
      - at most 1
      - specification
      - extracted
-     - D
+     - F
    * - Total harmonic distortion at 10 kHz and 2 Vpp output (``thd``)
      - 5 corners
-     - -92.48
-     - -91.79
-     - -90.08
+     - -92.49
+     - -91.81
+     - -90.13
      - dB
      - at most -60
      - specification, stretch
      - extracted
-     - D
+     - F
    * - Model step-settling time against the extracted-core transistor result at the same corner (``model_settle``)
      - 5 corners
-     - 4.817
-     - 5.882
-     - 7.485
+     - 4.752
+     - 5.796
+     - 7.351
      - %
      - at most 15
      - specification
      - model
-     - D
+     - F
    * - Quiescent current after a wake with the output at 0.2 V or VDD - 0.2 V, against a mid-rail wake (``wake_range``)
      - 5 corners
-     - 1.462
-     - 1.462
-     - 2.573
+     - 1.546
+     - 1.546
+     - 2.729
      - %
      - at most 10
      - project
      - extracted
-     - D
+     - F
    * - QFG node against the settled vbq as WAKE falls, worst of codes 0, 8 and 15 (``wake_store_qfg``)
      - 5 corners
-     - 0.004000
-     - 0.05610
-     - 0.4645
+     - 0.004400
+     - 0.05660
+     - 0.4790
      - mV
      - at most 2
      - project
      - extracted
-     - D
+     - F
    * - Cc plate against the settled vbp as WAKE falls, worst of codes 0, 8 and 15 (``wake_store_plate``)
      - 5 corners
-     - 0.01100
-     - 0.1330
-     - 1.136
+     - 0.01000
+     - 0.1380
+     - 1.167
      - mV
      - at most 2
      - project
      - extracted
-     - D
-   * - Lowest of the QFG node, the Cc plate and vbq while EN rises and the bias starts, worst of codes 0, 8 and 15 (``wake_entry``)
+     - F
+   * - Lowest of the QFG node, the Cc plate and vbq while EN rises and the bias starts, worst of the seven wakes of the wake bench (``wake_entry``)
      - 5 corners
-     - -0.04334
-     - -0.04194
-     - -0.03762
+     - -0.04278
+     - -0.04131
+     - -0.03655
      - V
      - at least -0.1
      - project
      - extracted
-     - D
+     - F
    * - Average supply current while a WAKE pulse arrives in power-down (``powerdown_wake``)
      - 5 corners
-     - 0.005830
-     - 0.007169
-     - 0.01184
+     - 0.006158
+     - 0.007398
+     - 0.01218
      - uA
      - at most 1
      - project
      - extracted
-     - D
+     - F
    * - Lowest QFG node voltage as the stage powers down (``powerdown_entry_qfg``)
      - 5 corners
-     - -0.05865
-     - -0.03919
+     - -0.05877
+     - -0.03922
      - -0.02398
      - V
      - at least -0.1
      - project
      - extracted
-     - D
+     - F
    * - Phase margin with EN and no WAKE pulse, the class-A state that also holds during every wake (``phase_margin_class_a``)
      - code 0, woken 0, 5 corners
-     - 66.55
-     - 72.23
-     - 77.93
+     - 66.88
+     - 72.56
+     - 78.25
      - deg
      - at least 55
      - project
      - extracted
-     - D
+     - F
    * -
      - code 15, woken 0, 5 corners
-     - 80.86
-     - 86.77
-     - 92.50
+     - 81.18
+     - 87.06
+     - 92.78
      - deg
      - at least 55
      - project
      - extracted
-     - D
+     - F
    * - Rst crossing VDD/2 ahead of en as EN falls, so the stage is in class A before the clamps act (``powerdown_order``)
      - 5 corners
-     - 6.657
-     - 8.504
-     - 11.07
+     - 6.861
+     - 8.754
+     - 11.38
      - ns
      - at least 3
      - project
      - extracted
-     - D
+     - F
    * - Share of 500 model samples of DAC unit and replica mismatch within 10% of 60 uA after the production trim (``trim_yield``)
      - 5 corners
      - 100.0
@@ -255,57 +255,57 @@
      - at least 99
      - project
      - model
-     - D
+     - F
    * - Class-A phase margin at code 0, the state with the least margin, over mismatch (``phase_margin_class_a_mismatch``)
      - code 0, woken 0, 20 mismatch samples at tt, mean as typical
-     - 70.99
-     - 71.96
-     - 72.87
+     - 70.54
+     - 72.50
+     - 74.06
      - deg
      - at least 55
      - project
      - extracted
-     - D
+     - F
    * - 0.5 V output step into 5 pF to within 0.1%, worst edge, over mismatch (``settle_mismatch``)
      - 20 mismatch samples at tt, mean as typical
-     - 0.3120
-     - 0.3194
-     - 0.3266
+     - 0.3124
+     - 0.3202
+     - 0.3298
      - us
      - at most 1
      - project
      - extracted
-     - D
+     - F
    * - QFG node against the settled vbq as WAKE falls, with the switches' own mismatch (``wake_store_qfg_mismatch``)
      - 20 mismatch samples at tt, mean as typical
-     - 0.04780
-     - 0.05782
-     - 0.06620
+     - 0.04950
+     - 0.05887
+     - 0.06900
      - mV
      - at most 2
      - project
      - extracted
-     - D
+     - F
    * - Cc plate against the settled vbp as WAKE falls, with the switches' own mismatch (``wake_store_plate_mismatch``)
      - 20 mismatch samples at tt, mean as typical
-     - 0.1110
-     - 0.1370
-     - 0.1560
+     - 0.1200
+     - 0.1434
+     - 0.1700
      - mV
      - at most 2
      - project
      - extracted
-     - D
+     - F
    * - Standard deviation of VOUT - VREF with VIN at VREF after a wake, code 8 (``offset_sigma``)
      - sigma of 20 mismatch samples at tt
      -
-     - 5.487
+     - 5.357
      -
      - mV
      - at most 5
      - project, stretch
      - extracted
-     - D
+     - F
 
 .. list-table:: signoff/core.toml: ascwd_dac and ascwd_out extracted from the layout (capacitance)
    :header-rows: 1
@@ -330,7 +330,7 @@
      - at least 0.25
      - project
      - extracted
-     - D
+     - F
    * - Output device current over the DAC current in class A with M6 off and the output at mid-rail, about 6.5 for six M7 fingers against one of MB (``stage_ratio``)
      - 5 corners
      - 6.359
@@ -340,7 +340,7 @@
      - 5.5 to 13
      - project
      - extracted
-     - D
+     - F
    * - Area of the drawn output stage, Cc and Cm included (``out_area``)
      - drawn layout
      -
@@ -350,7 +350,7 @@
      - at most 3600
      - project
      - layout
-     - D
+     - F
    * - Area of the drawn DAC with its ring of dummy units (``dac_area``)
      - drawn layout
      -
@@ -360,12 +360,12 @@
      - at most 1400
      - project
      - layout
-     - D
+     - F
 
-.. |noise_uv| replace:: 106.3
-.. |noise_density_nv| replace:: 58.14
-.. |noise_rppd_pct| replace:: 28.24
+.. |noise_uv| replace:: 106.1
+.. |noise_density_nv| replace:: 58.12
+.. |noise_rppd_pct| replace:: 28.60
 .. |slow_corner| replace:: ss_hot
 .. |fast_corner| replace:: ff_cold
 .. |curve_corner| replace:: tt
-.. |curves_run| replace:: E
+.. |curves_run| replace:: G

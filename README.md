@@ -125,10 +125,10 @@ with W and L in um for the square roots and gm/Id from the block runs (the DAC's
 sum of squares of M7's and MB's sigmas.
 
 The bound of the trim yield row follows from the DAC's step. One code moves Iq by about 3.8 uA (the
-fitted ratio of run D times 0.5 uA), so the nearest code lies within about 1.9 uA (3.2 %) of 60 uA. The
-trim removes the ratio's error, and a unit's sigma of 1.1 to 1.4 % (run D) moves the current at code 8
+fitted ratio of run F times 0.5 uA), so the nearest code lies within about 1.9 uA (3.2 %) of 60 uA. The
+trim removes the ratio's error, and a unit's sigma of 1.1 to 1.4 % (run F) moves the current at code 8
 by about 0.2 uA, far less than a step. The row therefore asks for at least 99 %, which leaves room for
-five samples in 500. In run D the model's current at code 8 spreads over 54.2 to 70.2 uA before trim,
+five samples in 500. In run F the model's current at code 8 spreads over 54.2 to 70.2 uA before trim,
 and the trimmed samples lie within 57.9 to 62.1 uA at every corner.
 
 `signoff sim signoff/ascwakedriver.toml model --corner tt` runs the bench at one corner. Its run folder
@@ -145,8 +145,10 @@ fixed-seed mismatch samples at the typical corner. `signoff/core.toml`, `signoff
 `signoff/bias.toml` and `signoff/enable.toml` judge the drawn leaves alone, and `signoff/macro.toml`
 judges the drawn top, extracted whole. The two model rows come from the model bench, which fits the
 Verilog-A model at each corner and compares it with the same netlist. The datasheet,
-`doc/datasheet.rst`, gives every row with its minimum, typical and maximum values from run D, with the
-core extracted and the other leaves as schematics, and has not been redrawn from run F.
+`doc/datasheet.rst`, gives every row of `signoff/ascwakedriver.toml` and `signoff/core.toml` with its
+minimum, typical and maximum values from run F, and its typical curves from run G, the `make datasheet`
+run of this revision. Run D, which a few figures above still name, was the CI run of the revision
+before, with the output stage and the DAC extracted and the other leaves as schematics.
 
 | Row | Limit | Worst (run F) | Where | Netlist |
 |---|---|---|---|---|
@@ -160,7 +162,7 @@ core extracted and the other leaves as schematics, and has not been redrawn from
 | Active supply current, code 15 | at most 220 uA | 137.1 uA | tt | every leaf extracted |
 | Power-down supply current | at most 1 uA | 0.006 uA | ff_hot | every leaf extracted |
 | Gain error, 0.2 V to 2.77 V | at most 1 % | 0.21 % | ss_hot | every leaf extracted |
-| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | THD_WORST | THD_WHERE | every leaf extracted |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -60 dB | -90.1 dB | ff_cold | every leaf extracted |
 | Model settling time against the extracted netlist | within 15 % | 7.4 % | ff_hot | model against every leaf extracted |
 
 The project adds its own rows, from the same run:
