@@ -14,6 +14,7 @@ LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 # gets a folder of its own to keep parallel builds (the planted faults) apart.
 KLAYOUT_ENV := tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LV_NETS := en,wake,b0,b1,b2,b3,vin,vref,vout,ibias,vddl_ok,en_l,wake_l,b_l0,b_l1,b_l2,b_l3
 CROSSINGS := ss_cold_high,ff_hot_low,sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 
 .PHONY: sim test layout model signoff check datasheet crossings clean
@@ -25,8 +26,9 @@ sim: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn cells, one script a cell, and the top with its route capacitance and LEF, written to build/layout
-layout: $(LAYOUTS) build/layout/ascwakedriver.gds build/layout/routes.cir build/layout/ascwakedriver.lef
+# drawn cells, one script a cell, and both tops with their route capacitance and LEF, written to build/layout
+layout: $(LAYOUTS) build/layout/ascwakedriver.gds build/layout/routes.cir build/layout/ascwakedriver.lef \
+	build/layout/ascwd_lv.gds build/layout/lv_routes.cir build/layout/ascwd_lv.lef
 
 build/layout/%.gds: layout/%.py layout/primitives.py ascwd/layoutrules.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
@@ -37,11 +39,21 @@ build/layout/ascwakedriver.gds: layout/macro.py layout/primitives.py ascwd/layou
 build/layout/ascwakedriver_routes.gds: build/layout/ascwakedriver.gds
 
 build/layout/routes.cir: build/layout/ascwakedriver_routes.gds layout/routes.tcl ascwd/routecap.py
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/routes.tcl > routes.log 2>&1 || { cat routes.log; exit 1; }
+	cd build/layout && TOP=ascwakedriver $(MAGIC) $(CURDIR)/layout/routes.tcl > routes.log 2>&1 || { cat routes.log; exit 1; }
 	$(PYTHON) -m ascwd.routecap build/layout/ascwakedriver_routes.spice $@
 
-build/layout/ascwakedriver.lef: build/layout/ascwakedriver.gds layout/lef.tcl
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+build/layout/ascwd_lv.gds: layout/lv.py layout/macro.py layout/primitives.py ascwd/layoutrules.py $(LAYOUTS) \
+	build/layout/ascwakedriver.gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
+
+build/layout/ascwd_lv_routes.gds: build/layout/ascwd_lv.gds
+
+build/layout/lv_routes.cir: build/layout/ascwd_lv_routes.gds layout/routes.tcl ascwd/routecap.py
+	cd build/layout && TOP=ascwd_lv $(MAGIC) $(CURDIR)/layout/routes.tcl > lv_routes.log 2>&1 || { cat lv_routes.log; exit 1; }
+	$(PYTHON) -m ascwd.routecap build/layout/ascwd_lv_routes.spice $@ --prefix lv_ --nets $(LV_NETS)
+
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	cd build/layout && TOP=$* $(MAGIC) $(CURDIR)/layout/lef.tcl > $*_lef.log 2>&1 || { cat $*_lef.log; exit 1; }
 	test -s $@
 
 # behavioural model, compiled to build/model

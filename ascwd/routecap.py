@@ -47,9 +47,9 @@ def route_loads(text, nets=NETS):
     return {net: loads[net] for net in nets}
 
 
-def parameters(loads, source):
+def parameters(loads, source, prefix=""):
     lines = [f"* route capacitance of the drawn top, written by ascwd.routecap from {source}"]
-    lines += [f".param c_{net} = {value * 1e15:.3f}f" for net, value in loads.items()]
+    lines += [f".param c_{prefix}{net} = {value * 1e15:.3f}f" for net, value in loads.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -57,19 +57,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path, help="ext2spice netlist of the top's own routes")
     parser.add_argument("output", type=Path, help="SPICE file of .param c_NET lines to write")
+    parser.add_argument("--nets", help="comma-separated nets to read, in place of the macro's")
+    parser.add_argument("--prefix", default="", help="text between c_ and each net's name")
     arguments = parser.parse_args(argv)
+    nets = tuple(arguments.nets.split(",")) if arguments.nets else NETS
+    if not all(nets):
+        sys.exit(f"routecap: empty net name in '{arguments.nets}'")
 
     # read the routes' capacitors
     print(f"reading {arguments.extracted}", flush=True)
     try:
-        loads = route_loads(arguments.extracted.read_text())
+        loads = route_loads(arguments.extracted.read_text(), nets)
     except (OSError, RouteError) as error:
         sys.exit(f"routecap: {error}")
 
     # write one parameter a net
-    arguments.output.write_text(parameters(loads, arguments.extracted.name))
+    arguments.output.write_text(parameters(loads, arguments.extracted.name, arguments.prefix))
     for net, value in loads.items():
-        print(f"{net} = {value * 1e15:.2f} fF")
+        print(f"{arguments.prefix}{net} = {value * 1e15:.2f} fF")
     print(f"wrote {arguments.output}")
 
 

@@ -182,7 +182,9 @@ limits.
 Electrical characteristics
 --------------------------
 
-Every figure in the tables is from run |run|, the CI run of this revision. ``signoff run`` simulates
+Every figure in the tables is from run |run|, the CI run of the revision that drew the whole macro.
+This revision adds the 1.2 V interface and leaves the macro as it was, and run H, its own CI run, gave
+the same figures. ``signoff run`` simulates
 the whole macro at the five corners of the specification with every leaf cell extracted from its
 layout and the route capacitance of the drawn top on every net between cells. Rows with mismatch use
 fixed-seed samples at the typical corner. A second configuration judges the output stage and the DAC
@@ -217,8 +219,8 @@ doubled by the noise gain of the feedback network.
 Typical curves
 --------------
 
-The curves are from run |curves_run|, the ``make datasheet`` run of this revision, and
-``doc/datasheet.py`` draws them and writes the tables above. The wake, loop and noise curves come from
+The curves are from run |curves_run|, the ``make datasheet`` run of the revision that drew the whole
+macro, and ``doc/datasheet.py`` draws them and writes the tables above. The wake, loop and noise curves come from
 ``signoff sim doc/curves.toml`` at the typical corner, with the same netlist as the first table. The
 step and trim curves come from the model bench at a slow and a fast corner.
 
@@ -306,6 +308,112 @@ substrate capacitance of the bottom plate loads the driven plate rather than the
 units form a common-centroid array of 3 by 9 inside a ring of dummy units, so the centroid of every bit
 lies on the centre of the array.
 
+1.2 V interface
+---------------
+
+A second top, ``ascwd_lv vdd vddo vddl vss vin vref vout ibias en_l wake_l b_l0 b_l1 b_l2 b_l3``,
+takes the control pins at the levels of the 1.2 V core domain. Each passes through its own level
+shifter (ascwd_ls) to the macro's pin, and a detector of the core supply (ascwd_lvdet) holds every
+shifter's latch and output low while VDDL is missing. The analog pins and supplies are those of the
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vddl``
+     - supply
+     - Core supply, 1.08 to 1.32 V. It may be absent (0 V) while VDD is up.
+   * - ``en_l``
+     - input
+     - Enable, active high, CMOS levels of VDDL
+   * - ``wake_l``
+     - input
+     - Wake pulse, active high, CMOS levels of VDDL
+   * - ``b_l0`` to ``b_l3``
+     - input
+     - Quiescent-current code, ``b_l3`` the MSB, CMOS levels of VDDL
+
+You can bring the supplies up in either order. With VDD up and VDDL at 0 V the macro stays powered
+down and draws a few nA. The detector raises vddl_ok once VDDL passes 0.76 to 0.88 V and lowers it
+when VDDL falls below 0.46 to 0.60 V, and the shifters follow their inputs only while vddl_ok is high.
+Hold the 1.2 V inputs low until VDDL is up. If VDDL collapses while ``en_l`` is high, EN stays high
+until vddl_ok falls, and the macro then powers down. Between about 0.9 V, below which a shifter can no
+longer flip at the slow corners, and the lower threshold, each shifter keeps its last state.
+
+Every figure below is from run H, the CI run of this revision, at the five corners with every leaf
+cell extracted from its layout and the route capacitance of both drawn tops. Shifter timing is taken
+with VDDL at the corner's own value and at 1.08 V, and the worst of both is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 10 20
+
+   * - Figure
+     - Typ (tt)
+     - Worst
+     - Limit
+     - Where worst
+   * - Slowest shifter delay, either edge, ``*_l`` at VDDL/2 to the macro's pin at VDD/2 (ns)
+     - 1.07
+     - 1.51
+     - 5
+     - ss_hot, VDDL 1.08 V
+   * - EN against WAKE at the macro's pins as both rise (ns)
+     - 0.07
+     - 0.11
+     - 2
+     - ss_hot
+   * - Wake pulse width at the macro's pin against ``wake_l`` (ns)
+     - 0.10
+     - 0.24
+     - 10
+     - ss_hot
+   * - VDD and VDDO current, VDDL at 0 V, inputs low (uA)
+     - 0.0052
+     - 0.0071
+     - 1
+     - ff_hot
+   * - VDD and VDDO current, VDDL present, inputs low (uA)
+     - 0.010
+     - 0.021
+     - 1
+     - ff_hot
+   * - VDDL current, inputs low (uA)
+     - 0.0004
+     - 0.012
+     - 1
+     - ff_hot
+   * - Highest internal en and rst_n over a 10 us VDDL ramp up and down, inputs low (mV)
+     - 0.04 and 0.16
+     - 0.05 and 0.21
+     - 100
+     - ff_hot
+   * - VDDL at which vddl_ok rises and falls on a 10 us ramp (V)
+     - 0.82 and 0.55
+     - 0.76 to 0.88 and 0.46 to 0.60
+     - 0.6 to 1.0 (rise)
+     - corners
+   * - Duty-cycle error from the 1.2 V pins, 3 us after EN and 1 us after a 0.5 V step (%)
+     - 0.0002
+     - 0.0002
+     - 0.1
+     - ff_cold
+
+The 1.2 V top is drawn, 233.5 by 87.9 um (20,532 um2), with the macro at its right, the detector and
+the six shifters in two rows to its left, and its 14 pins on the left edge. Its drawing passes DRC and
+LVS, and Magic writes its LEF abstract. Extracted whole, it gives a gain of -0.946 to -0.956 after a
+wake from the 1.2 V pins (run H).
+
+.. figure:: layout_lv.png
+   :alt: Layout of the 1.2 V top with the macro, the detector and the six shifters named
+
+   The 1.2 V top as drawn by layout/lv.py, pictured by layout/picture.py from the GDS that
+   ``make layout`` writes.
+
 What was not simulated
 ----------------------
 
@@ -323,5 +431,7 @@ The figures above hold only for what the testbenches cover. These cases were not
   and the replicas only, and the transistor samples of the trim rows cover the rest.
 - WAKE pulses, source resistances and loads other than those of the operating conditions.
 - Supply rejection, supply ramps with EN high, and distortion at frequencies other than 10 kHz.
+- The 1.2 V interface at the crossings outside the five corners, over mismatch, or with VDDL ramps
+  other than 10 us in the whole circuit. The detector alone was run with 1 ms ramps during its design.
 - An active period longer than the distortion testbench's 300 us, during which the stored bias must
   hold.

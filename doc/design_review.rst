@@ -160,9 +160,9 @@ Review of the stages beyond the specification
 One reviewer read the specification, the built design and the three stages that the plan adds beyond
 it (the whole macro drawn, control from the 1.2 V core domain, offset trim and supply rejection), by
 hand, and found five faults (N1 to N5). The plan was changed as each row says. N3 and N4 belong to
-stage 1 and are covered by run F, the CI run of ``make check`` on this revision, in which every leaf
-is simulated from its extracted layout. N1, N2 and N5 stay open until the stages that the plan gives
-them are built.
+stage 1 and are covered by run F, the CI run of ``make check`` on the revision that drew the macro. N1
+and N2 belong to the 1.2 V interface and are covered by run H, the CI run of this revision. In both
+runs every leaf is simulated from its extracted layout. N5 stays open until the offset trim is built.
 
 .. list-table::
    :header-rows: 1
@@ -172,22 +172,29 @@ them are built.
      - Failing case
      - Severity
      - Fix, or the reason for none
-     - Covered by (run F, every leaf extracted)
+     - Covered by (every leaf extracted)
    * - N1
      - With VDDL at 0 V and VDD up, both pull-downs of a cross-coupled level shifter are off, and the
        latch keeps whatever state the ramp left. An EN shifter left high wakes the macro, and a runt on
        WAKE during a VDDL ramp stores an unsettled Cc.
      - breaks a row
-     - A VDD-domain detector of VDDL forces every shifter's output low while VDDL is absent or low,
-       judged by transients with VDD up and VDDL at 0 V and with a VDDL ramp.
-     - open, stage 2 (the 1.2 V interface)
+     - A VDD-domain detector of VDDL (ascwd_lvdet) drives vddl_ok, which cuts each shifter's
+       pull-downs off and holds its latch and output in the low state, judged by transients with VDD
+       up and VDDL at 0 V and with a VDDL ramp. The detector's reset path draws up to 20.5 nA with
+       VDDL present, where the plan asked for none: a path that passed only a subthreshold current
+       could not reset it at the slow corners.
+     - run H, lv_absent bench: 0.0071 uA from VDD and VDDO with VDDL at 0 V (ff_hot) against 1 uA;
+       internal en and rst_n at most 0.05 and 0.21 mV over a 10 us VDDL ramp up and down, against
+       0.1 V; lvdet bench: vddl_ok at most 2.6 uV with VDDL at 0 V
    * - N2
      - The corners pair vddl with vdd, so no corner drives a shifter's HV pull-down from 1.08 V
        against a PMOS at 3.63 V, where the two currents are near equal at the flip.
      - degrades margin, may break the delay
      - Shifter delay, skew and pulse width are judged with vddl at 1.08 V at every corner, and the
-       pull-downs are sized for that case.
-     - open, stage 2 (the 1.2 V interface)
+       pull-downs are sized for that case (4 um against 0.3 um PMOS).
+     - run H, lv_shift bench with VDDL at the corner's value and at 1.08 V: slowest shifter 1.51 ns
+       (ss_hot) against 5 ns, EN against WAKE 0.11 ns against 2 ns, wake width within 0.24 ns against
+       10 ns; ls bench: 1.51 ns into 50 fF
    * - N3
      - Drawing ascwd_enable disarms short_enable_delay and rst_from_set. A patch of the schematic alone
        no longer matches the drawn cell, so the extraction's match stops the run instead of a row

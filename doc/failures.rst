@@ -184,3 +184,86 @@ PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". Th
 preprocessed copy of each PCell module under a fixed name in the temporary folder and deletes it after
 loading, and signoff builds the planted faults at the same time, so one build deleted the file that
 another was about to load. Every KLayout run of the Makefile now gets a temporary folder of its own.
+
+Level shifter pull-downs sized from the kit's LevelUp
+-----------------------------------------------------
+
+The kit's sg13g2_LevelUp has 1.9 um pull-downs against 0.3 um cross-coupled PMOS, for a 1.2 V and a
+3.3 V supply that move together. In a sweep of the pull-down width on the schematic of ascwd_ls
+(development run at ss_cold and ff_cold), 1 um never flipped the latch at ss_cold with VDDL at 1.08 V,
+and took 6.7 ns at ff_cold with 1.08 V against a PMOS at 3.63 V. 1.2 um needed 8.1 ns at ss_cold and
+1.5 um 2.5 ns. The pull-downs are 4 um, which flip in about 1.1 ns at ss_cold on the schematic, and the
+PMOS stay at the minimum width.
+
+Shifter's falling edge slowed by its own wiring
+-----------------------------------------------
+
+The first drawing of ascwd_ls ran lat and lat_n on adjacent tracks, with the hold and output inverters
+both to the right of the latch. Extracted, it took 1.81 ns at ss_hot against 1.31 ns on the schematic,
+and its edges differed by 0.46 ns, because lat_n carried 6.4 fF of wiring (1.9 fF of it coupling to
+lat) that only a 0.3 um PMOS charges. The hold inverter moved to the left of the latch, the latch's
+NMOS were mirrored so that lat_n lies at its right, the vddl_ok track runs between lat and lat_n, and
+the output NMOS went from 1 to 2 um to lower the output inverter's threshold. The extracted cell then
+gave 1.51 ns at ss_hot and at most 0.19 ns between its edges (``signoff run signoff/ls.toml``).
+
+Shifter's held current read from a charging node
+------------------------------------------------
+
+The first leaf bench read the shifter's VDD current 15 ns after its input rose with vddl_ok low and got
+12 to 18 nA at every corner. The foot node below both pull-downs was still charging through the
+pull-down in subthreshold. In a 20 us transient at ff_hot the current fell to 0.27 nA (development
+run, schematic), so the bench now holds each state for at least 0.3 us before it reads a current.
+
+Detector reset by a subthreshold stack
+--------------------------------------
+
+The first VDDL detector reset its latch through three short diode-connected PMOS in series with a
+PMOS gated by VDDL, so that the stack would pass only a subthreshold current with VDDL present. Its
+current at ss_cold was 1,000 to 10,000 times below that at ff_hot, so near the trip it charged the
+reset node with pA, and vddl_ok fell only after VDDL had reached 0 V at tt, ss_cold, ss_hot and
+ff_cold (development run, schematic, 10 us ramps). A single 0.3/120 um diode in strong inversion
+replaced the stack. Its current changes only about 30 times over the corners, and it resets the cell
+at 0.43 to 0.65 V of VDDL. The price is a current of at most 20.5 nA with VDDL present (ff_cold,
+3.63 V, VDDL at 1.08 V).
+
+Detector's set path lost against its keeper
+-------------------------------------------
+
+A 0.3/1 um set NMOS against the 0.3/4 um keeper PMOS never set the detector at tt, ss_cold, ss_hot or
+ff_hot, and drew several uA while it fought (development run, schematic). The set device is now a
+1/0.45 um NMOS, in series with an arming NMOS that cuts the path once vddl_ok is high.
+
+Detector's sense switch coupled the VDDL ramp
+---------------------------------------------
+
+With a 0.3/80 um sense PMOS, the VDDL ramp coupled through its 24 um2 gate into the diode and the reset
+node, and vddl_ok fell 0.2 V late at ss_cold (0.51 V on the ramp against 0.72 V in DC, development
+run). The switch became 0.3/10 um and the length moved into the diode.
+
+vddl_ok pulse during a fast VDD ramp
+------------------------------------
+
+With VDD ramping in 1 us and VDDL at 0 V, vddl_ok reached 0.97 V at tt while VDD was near 0.9 V,
+because the detecting inverter raised present before the diode had lifted the reset node (development
+run, schematic). A 2/2 um NMOS gate capacitor on present now holds it low while VDD ramps, and vddl_ok
+stays below 0.05 V for ramps down to 100 ns.
+
+Detector's diode stalled the simulator
+--------------------------------------
+
+On the extracted detector, ngspice stopped with "timestep too small" at an inner node of the segmented
+diode, at a different corner for each set of options. The inner nodes carry only junction capacitance
+while the common gate moves at each snap of the cell. ``.options method=gear reltol=1e-5
+abstol=1e-15`` passed 57 decks (the five corners with moved steps and ramp ends, and seven 1 ms ramps),
+and the leaf bench uses it. The whole-circuit ramp bench (lv_absent) then stopped the same way at tt,
+on ibias, and at ss_cold, on b_l0, once the top's route capacitance was added, each time as vddl_ok
+fell. It now uses the same options and limits its time step to 20 ns, and it runs at the five corners
+(development run, every leaf extracted).
+
+Duty cycle from the 1.2 V pins that never woke would pass
+---------------------------------------------------------
+
+The duty-cycle bench of ascwd_lv, as first copied from the 3.3 V one, would pass if the shifters or
+the detector held EN low, because in power-down VOUT follows VIN through Rf and Rin and both samples
+equal their final values. The bench now prints the output step over the input step and adds 100 % to
+its error unless the step is inverted (below -0.9; a woken macro gives -0.95).

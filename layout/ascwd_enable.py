@@ -1,7 +1,8 @@
 """Drawn enable network of ascwakedriver"""
 
-from primitives import (HEAD_OFFSET, OUTPUT, PITCH_SHORT, build, db, gate_heads, gates, label, place, rectangle,
-                        strip_extension, strips, substrate_tie, via_stack, well_tie, wire)
+from primitives import (HEAD_OFFSET, PITCH_SHORT, assign_tracks, build, check_stubs, gate_heads, gates, place,
+                        rail_port, rectangle, report_ports, strap_port, strip_extension, strips, substrate_tie,
+                        track_port, via_stack, well_tie, wire)
 
 # The MIM capacitor sits at the left, the delay resistor in five series segments beside it and the
 # gates at the right. Every gate is one pmosHV above one nmosHV, with both gates of a finger on one
@@ -81,29 +82,6 @@ def segment_x(index):
     return RESISTOR_X + index * SEGMENT_PITCH
 
 
-def assign_tracks(spans):
-    """Stack the nets' Metal2 tracks from the bottom of the channel, sharing a track where spans leave a gap."""
-    ends, tracks = [], {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
-            if end + TRACK_GAP < left:
-                ends[index] = right
-                tracks[net] = index
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(right)
-    return tracks, len(ends)
-
-
-def check_columns(stubs):
-    """Stop when two nets meet on one Metal1 column."""
-    for index, (net, x, low, high) in enumerate(stubs):
-        for other, other_x, other_low, other_high in stubs[index + 1:]:
-            if net != other and abs(x - other_x) < 0.4 and low < other_high + 0.3 and other_low < high + 0.3:
-                raise RuntimeError(f"ascwd_enable: {net} and {other} meet at x = {x:.3f} um")
-
-
 def draw_resistor(cell, segment):
     top = RESISTOR_TOP + 0.28
     bottom = RESISTOR_TOP - segment - 0.28
@@ -181,7 +159,7 @@ def draw_enable(cell):
     for net, x in terminals(placed) + extra:
         left, right = spans.get(net, (x, x))
         spans[net] = (min(left, x), max(right, x))
-    tracks, count = assign_tracks(spans)
+    tracks, count = assign_tracks(spans, TRACK_GAP)
     first_track = NMOS_TOP + TRACK_CLEARANCE
     track_y = {net: first_track + index * TRACK_PITCH for net, index in tracks.items()}
     pmos_bottom = first_track + (count - 1) * TRACK_PITCH + TRACK_CLEARANCE
@@ -202,7 +180,7 @@ def draw_enable(cell):
         rectangle(cell, "Metal1", x - STUB / 2, low, x + STUB / 2, high)
         via_stack(cell, x, track_y[net], "Metal1", "Metal2")
         stubs.append((net, x, low, high))
-    check_columns(stubs)
+    check_stubs("ascwd_enable", stubs)
 
     # run the tracks, each long enough for the Metal2 minimum area
     for net, (left, right) in spans.items():
@@ -233,41 +211,13 @@ def draw_enable(cell):
     wire(cell, "Metal3", [(delay_n_x, track_y["delay_n"]), (delay_n_x, cap_y), (cap_x, cap_y)])
     via_stack(cell, delay_n_x, track_y["delay_n"], "Metal2", "Metal3")
 
-    # bring the signal ports down to their pads
+    # bring the signal ports down to their pads, vss up from its rail and vdd down on a strap
     for index, net in enumerate(SIGNAL_PORTS):
-        x = PORT_START + index * PORT_PITCH
-        via_stack(cell, x, track_y[net], "Metal2", "Metal3")
-        wire(cell, "Metal3", [(x, track_y[net]), (x, PORT_PAD / 2)])
-        rectangle(cell, "Metal3", x - PORT_PAD / 2, 0.0, x + PORT_PAD / 2, PORT_PAD)
-        label(cell, "Metal3", net, x, PORT_PAD / 2)
-        PORTS.append((net, x, PORT_PAD / 2))
-
-    # bring vss up from its rail
-    rectangle(cell, "Metal3", VSS_PORT_X - SUPPLY_PAD / 2, 0.0, VSS_PORT_X + SUPPLY_PAD / 2, 1.0)
-    for offset in (-0.6, 0.0, 0.6):
-        via_stack(cell, VSS_PORT_X + offset, 0.6, "Metal1", "Metal3")
-    label(cell, "Metal3", "vss", VSS_PORT_X, 0.5)
-    PORTS.append(("vss", VSS_PORT_X, 0.5))
-
-    # bring vdd down from its rail on a strap
-    rectangle(cell, "Metal3", vdd_x - SUPPLY_PAD / 2, 0.0, vdd_x + SUPPLY_PAD / 2, 1.0)
-    rectangle(cell, "Metal3", vdd_x - 0.5, 0.0, vdd_x + 0.5, tie_y + 1.0)
-    for offset in (-0.3, 0.3):
-        via_stack(cell, vdd_x, tie_y + 0.5 + offset, "Metal1", "Metal3")
-    label(cell, "Metal3", "vdd", vdd_x, 0.5)
-    PORTS.append(("vdd", vdd_x, 0.5))
-
-
-def report():
-    layout = db.Layout()
-    layout.read(str(OUTPUT / "ascwd_enable.gds"))
-    bbox = layout.top_cell().dbbox()
-    for net, x, y in PORTS:
-        print(f"ascwd_enable port {net}: x = {x:.3f} um, y = {y:.3f} um")
-    print(f"ascwd_enable bounding box: ({bbox.left:.3f}, {bbox.bottom:.3f}) to ({bbox.right:.3f}, {bbox.top:.3f}) um, "
-          f"{bbox.width() * bbox.height():.0f} um2")
+        track_port(cell, PORTS, net, PORT_START + index * PORT_PITCH, track_y[net], PORT_PAD)
+    rail_port(cell, PORTS, "vss", VSS_PORT_X, SUPPLY_PAD, (-0.6, 0.0, 0.6))
+    strap_port(cell, PORTS, "vdd", vdd_x, SUPPLY_PAD, tie_y)
 
 
 if __name__ == "__main__":
     build("ascwd_enable", draw_enable)
-    report()
+    report_ports("ascwd_enable", PORTS)

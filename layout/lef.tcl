@@ -1,6 +1,7 @@
-# Write the macro's LEF abstract from its GDS
+# Write a top's LEF abstract from its GDS
+set cell $env(TOP)
 gds readonly true
-gds read ascwakedriver.gds
-load ascwakedriver
-lef write ascwakedriver.lef -hide
+gds read $cell.gds
+load $cell
+lef write $cell.lef -hide
 quit -noprompt

@@ -289,19 +289,31 @@ def check_columns(stubs, tracks):
                 sys.exit(f"macro: the drops of {net} at x = {x:.2f} and {other} at x = {x2:.2f} are {apart:.2f} um apart")
 
 
-def write_routes(routes, tracks):
-    """Write the routes alone with a label on every net, for Magic to extract for ascwd.routecap."""
+def write_routes(routes, tracks, name=NAME, nets=tuple(TRACKS) + tuple(OUT_ACCESS)):
+    """Write the routes alone with a label on each of nets, for Magic to extract for ascwd.routecap."""
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    cell = layout.create_cell(f"{NAME}_routes")
+    cell = layout.create_cell(f"{name}_routes")
     cell.copy_tree(routes)
     for net, track in tracks.items():
-        if net in TRACKS or net in OUT_ACCESS:
+        if net in nets:
             text = db.Text(net, db.Trans(db.Vector(grid(min(track["xs"]) + 0.2), grid(track["y"]))))
             cell.shapes(layer(cell, "Metal4", 25)).insert(text)
-    path = OUTPUT / f"{NAME}_routes.gds"
+    path = OUTPUT / f"{name}_routes.gds"
     layout.write(str(path))
     print(f"wrote {path.relative_to(ROOT)}", flush=True)
+
+
+def finish(layout, top):
+    """Write the top to build/layout, print its size and stop unless it keeps the two measured rules."""
+    path = OUTPUT / f"{top.name}.gds"
+    layout.write(str(path))
+    bbox = top.dbbox()
+    print(f"wrote {path.relative_to(ROOT)}, {bbox.width():.2f} x {bbox.height():.2f} um, "
+          f"{bbox.width() * bbox.height():.0f} um2", flush=True)
+    if not layoutrules.report(layout, top):
+        sys.exit(f"layout rules broken in {top.name}")
+    print(f"{top.name}: layout rules hold")
 
 
 def main():
@@ -325,15 +337,7 @@ def main():
     edge_pin(top, "Metal4", "vdd", tracks["vdd_high"]["y"], STRAP)
     edge_pin(top, "Metal5", "vss", tracks["vss_pin"]["y"], STRAP)
     edge_pin(top, "Metal5", "vddo", tracks["vddo"]["y"], STRAP)
-
-    path = OUTPUT / f"{NAME}.gds"
-    layout.write(str(path))
-    bbox = top.dbbox()
-    print(f"wrote {path.relative_to(ROOT)}, {bbox.width():.2f} x {bbox.height():.2f} um, "
-          f"{bbox.width() * bbox.height():.0f} um2", flush=True)
-    if not layoutrules.report(layout, top):
-        sys.exit(f"layout rules broken in {NAME}")
-    print(f"{NAME}: layout rules hold")
+    finish(layout, top)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Picture of the drawn macro, written to doc/layout.png"""
+"""Pictures of the drawn tops, written to doc/"""
 
 import os
 import sys
@@ -9,12 +9,15 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "build" / "layout"
-PICTURE = ROOT / "doc" / "layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-MACRO = "ascwakedriver"
-NAMES = {"ascwd_enable": "enable", "ascwd_ota": "OTA", "ascwd_fb": "feedback", "ascwd_bias": "bias",
-         "ascwd_dac": "DAC", "ascwd_out": "output stage"}
+# each top's picture and the names of the cells that it places
+TOPS = {
+    "ascwakedriver": ("layout.png", {"ascwd_enable": "enable", "ascwd_ota": "OTA", "ascwd_fb": "feedback",
+                                     "ascwd_bias": "bias", "ascwd_dac": "DAC", "ascwd_out": "output stage"}),
+    "ascwd_lv": ("layout_lv.png", {"ascwakedriver": "ascwakedriver", "ascwd_lvdet": "detector",
+                                   "ascwd_ls": "LS"}),
+}
 NAME_LAYER = (1000, 0)
 MARGIN = 2.0
 WIDTH = 1200
@@ -25,15 +28,21 @@ TEXT_SCALE = 2
 
 
 def main():
-    path = SOURCE / f"{MACRO}.gds"
+    # pick the top, the macro unless another is named
+    top_name = sys.argv[1] if len(sys.argv) > 1 else "ascwakedriver"
+    if top_name not in TOPS:
+        sys.exit(f"picture: no picture of {top_name}; the tops are {', '.join(TOPS)}")
+    file_name, labels = TOPS[top_name]
+    picture = ROOT / "doc" / file_name
+    path = SOURCE / f"{top_name}.gds"
     if not path.is_file():
         sys.exit(f"picture: no layout {path.relative_to(ROOT)}, run make layout first")
     print(f"reading {path.relative_to(ROOT)}", flush=True)
     layout = db.Layout()
     layout.read(str(path))
     tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != MACRO:
-        sys.exit(f"picture: {path.relative_to(ROOT)} must hold exactly one top cell named {MACRO}")
+    if len(tops) != 1 or tops[0].name != top_name:
+        sys.exit(f"picture: {path.relative_to(ROOT)} must hold exactly one top cell named {top_name}")
     top = tops[0]
     names = layout.layer(*NAME_LAYER)
 
@@ -48,14 +57,14 @@ def main():
     placed = set()
     for instance in top.each_inst():
         name = instance.cell.name
-        if name not in NAMES:
-            sys.exit(f"picture: {MACRO} places a cell {name} that has no name in the picture")
-        text = db.DText(NAMES[name], db.DTrans(instance.dbbox().center().to_v()))
+        if name not in labels:
+            sys.exit(f"picture: {top_name} places a cell {name} that has no name in the picture")
+        text = db.DText(labels[name], db.DTrans(instance.dbbox().center().to_v()))
         text.halign, text.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignCenter
         top.shapes(names).insert(text)
         placed.add(name)
-    if placed != set(NAMES):
-        sys.exit(f"picture: {MACRO} does not place {', '.join(sorted(set(NAMES) - placed))}")
+    if placed != set(labels):
+        sys.exit(f"picture: {top_name} does not place {', '.join(sorted(set(labels) - placed))}")
 
     # render with the kit's layer colours and the names in black
     view = lay.LayoutView()
@@ -73,9 +82,9 @@ def main():
     # save the picture
     area = top.dbbox().enlarged(MARGIN)
     height = round(WIDTH * area.height() / area.width())
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(PICTURE), WIDTH, height, 1, 1, 1 / TEXT_SCALE, area, False)
-    print(f"wrote {PICTURE.relative_to(ROOT)}, {WIDTH} x {height} px, {PICTURE.stat().st_size // 1024} kB", flush=True)
+    picture.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(picture), WIDTH, height, 1, 1, 1 / TEXT_SCALE, area, False)
+    print(f"wrote {picture.relative_to(ROOT)}, {WIDTH} x {height} px, {picture.stat().st_size // 1024} kB", flush=True)
 
 
 if __name__ == "__main__":

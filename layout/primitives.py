@@ -124,6 +124,68 @@ def bottom_port(cell, ports, name, x, y, pad, width):
     ports[name] = (x, pad / 2)
 
 
+def assign_tracks(spans, gap):
+    """Stack the nets' Metal2 tracks from the bottom of the channel, sharing a track where spans leave a gap."""
+    ends, tracks = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + gap < left:
+                ends[index] = right
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks, len(ends)
+
+
+def check_stubs(name, stubs):
+    """Stop when two nets of cell name meet on one Metal1 column."""
+    for index, (net, x, low, high) in enumerate(stubs):
+        for other, other_x, other_low, other_high in stubs[index + 1:]:
+            if net != other and abs(x - other_x) < 0.4 and low < other_high + 0.3 and other_low < high + 0.3:
+                raise RuntimeError(f"{name}: {net} and {other} meet at x = {x:.3f} um")
+
+
+def track_port(cell, ports, net, x, track, pad):
+    """Drop net from its Metal2 track at height track on Metal3 to a square port pad of side pad on the bottom edge."""
+    via_stack(cell, x, track, "Metal2", "Metal3")
+    wire(cell, "Metal3", [(x, track), (x, pad / 2)])
+    rectangle(cell, "Metal3", x - pad / 2, 0.0, x + pad / 2, pad)
+    label(cell, "Metal3", net, x, pad / 2)
+    ports.append((net, x, pad / 2))
+
+
+def rail_port(cell, ports, net, x, width, offsets):
+    """Bring net up from the Metal1 rail along the bottom edge to a Metal3 port pad, through stacks at x + offsets."""
+    rectangle(cell, "Metal3", x - width / 2, 0.0, x + width / 2, 1.0)
+    for offset in offsets:
+        via_stack(cell, x + offset, 0.6, "Metal1", "Metal3")
+    label(cell, "Metal3", net, x, 0.5)
+    ports.append((net, x, 0.5))
+
+
+def strap_port(cell, ports, net, x, width, tie_y):
+    """Bring net down from the 1 um well tie at height tie_y on a Metal3 strap to a port pad on the bottom edge."""
+    rectangle(cell, "Metal3", x - width / 2, 0.0, x + width / 2, 1.0)
+    rectangle(cell, "Metal3", x - 0.5, 0.0, x + 0.5, tie_y + 1.0)
+    for offset in (-0.3, 0.3):
+        via_stack(cell, x, tie_y + 0.5 + offset, "Metal1", "Metal3")
+    label(cell, "Metal3", net, x, 0.5)
+    ports.append((net, x, 0.5))
+
+
+def report_ports(name, ports):
+    """Print each port pad and the bounding box of the written build/layout/NAME.gds."""
+    layout = db.Layout()
+    layout.read(str(OUTPUT / f"{name}.gds"))
+    bbox = layout.top_cell().dbbox()
+    for net, x, y in ports:
+        print(f"{name} port {net}: x = {x:.3f} um, y = {y:.3f} um")
+    print(f"{name} bounding box: ({bbox.left:.3f}, {bbox.bottom:.3f}) to ({bbox.right:.3f}, {bbox.top:.3f}) um, "
+          f"{bbox.width() * bbox.height():.0f} um2")
+
+
 def substrate_tie(cell, x, y, w, h):
     return place(cell, "ptap1", {"w": f"{w:g}u", "l": f"{h:g}u"}, x, y)
 

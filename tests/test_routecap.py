@@ -65,3 +65,29 @@ def test_command_fails_without_input(tmp_path):
                            str(tmp_path / "routes.cir")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "routes.cir").exists()
+
+
+def test_command_reads_named_nets_with_prefix(tmp_path):
+    print("checking a netlist of another top, read by its own nets and written under a prefix")
+    netlist = tmp_path / "routes.spice"
+    netlist.write_text("C0 en_l sub 2f\nC1 en en_l 0.5f\nC2 vddl_ok sub 7f\n")
+    output = tmp_path / "routes.cir"
+    done = subprocess.run([sys.executable, "-m", "ascwd.routecap", str(netlist), str(output), "--nets",
+                           "en,en_l,vddl_ok", "--prefix", "lv_"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert ".param c_lv_en = 0.500f" in text
+    assert ".param c_lv_en_l = 2.500f" in text
+    assert ".param c_lv_vddl_ok = 7.000f" in text
+    assert "c_en_i" not in text
+
+
+def test_command_fails_on_a_missing_named_net(tmp_path):
+    print("checking that a named net absent from the netlist stops the command")
+    netlist = tmp_path / "routes.spice"
+    netlist.write_text("C0 en_l sub 2f\n")
+    done = subprocess.run([sys.executable, "-m", "ascwd.routecap", str(netlist), str(tmp_path / "out.cir"),
+                           "--nets", "en_l,wake_l"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no route found for wake_l" in done.stderr
+    assert not (tmp_path / "out.cir").exists()

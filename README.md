@@ -9,9 +9,13 @@ the 60 uA quiescent current. The QFG node would take seconds to recover after po
 network resets it to its bias during a 400 ns WAKE pulse. That reset is what lets the chip power the
 driver down between conversions.
 
-Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor from the kit, and every
-block is a hand-written SPICE subcircuit in `ip/`. The supply range is 2.97 to 3.63 V and the
+Every device of the macro is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor from the kit,
+and every block is a hand-written SPICE subcircuit in `ip/`. The supply range is 2.97 to 3.63 V and the
 temperature range is -20 to 85 C.
+
+A second top, `ascwd_lv`, adds the 1.2 V interface: a detector of the core supply VDDL and six level
+shifters, so that a controller on the kit's 1.2 V standard cells drives EN, WAKE and B[3:0] directly.
+Only the shifters' input inverters use sg13_lv devices.
 
 ## Block diagram
 
@@ -39,6 +43,9 @@ temperature range is -20 to 85 C.
 | `ascwd_dac` | 23 cascoded PMOS units of 0.5 uA, each with its own switch: a base of 8 units and bits of 1, 2, 4 and 8 units into vbq, and the vbq pull-down | yes |
 | `ascwd_bias` | cascoded NMOS mirror on IBIAS, the PMOS reference for the DAC, power-down clamps | yes |
 | `ascwd_enable` | HV CMOS gates, the wake latch and an RC delay that orders rst ahead of the clamps | yes |
+| `ascwd_lv` | top with 1.2 V control pins: the detector, six shifters and `ascwakedriver`; structural, with its route capacitance taken from its drawing | yes, `layout/lv.py` |
+| `ascwd_ls` | level shifter from VDDL to VDD: sg13_lv input inverter, HV cross-coupled latch with 4 um pull-downs, output inverter, hold devices for vddl_ok low | yes |
+| `ascwd_lvdet` | VDD-domain detector of VDDL, a latch with hysteresis that drives vddl_ok | yes |
 
 ## Pins
 
@@ -54,6 +61,17 @@ temperature range is -20 to 85 C.
 | `en` | input | 3.3 V CMOS, high to enable |
 | `wake` | input | 3.3 V CMOS, a 400 ns pulse that rises with EN |
 | `b0` to `b3` | input | 3.3 V CMOS, quiescent-current code, taken at the next wake |
+
+`ascwd_lv` has the same analog pins and supplies, and adds VDDL. Its control pins are 1.2 V CMOS.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vddo`, `vss` | supply | as on `ascwakedriver` |
+| `vddl` | supply | 1.08 to 1.32 V core supply, may be absent (0 V) while VDD is up |
+| `vin`, `vref`, `vout`, `ibias` | analog | as on `ascwakedriver` |
+| `en_l` | input | 1.2 V CMOS, high to enable |
+| `wake_l` | input | 1.2 V CMOS, a 400 ns pulse that rises with `en_l` |
+| `b_l0` to `b_l3` | input | 1.2 V CMOS, quiescent-current code |
 
 ## Operation
 
@@ -81,6 +99,52 @@ takes effect at the next wake.
 The production trim (`ascwd/trim.py`) wakes the macro with VIN at VREF, reads the VDDO current once
 the output has settled at mid-rail, and searches the code from the MSB down for 60 uA, one wake per
 trial. It ends by keeping whichever of the final code and the code above it lands closer.
+
+## 1.2 V interface
+
+`ascwd_lv` lets a controller in the 1.2 V core domain drive the macro. Each control pin passes through
+its own level shifter, `ascwd_ls`, and a detector of the core supply, `ascwd_lvdet`, holds every
+shifter's output low while VDDL is missing. The macro itself is unchanged, so everything above holds
+for `ascwd_lv` with `en_l`, `wake_l` and `b_l0` to `b_l3` in place of the 3.3 V pins.
+
+In the shifter, an sg13_lv inverter on VDDL drives two 4 um HV NMOS pull-downs of a cross-coupled latch
+whose PMOS are 0.3 um wide, so that 1.08 V on a pull-down's gate flips the latch against a PMOS at
+3.63 V. Both pull-downs share a foot NMOS gated by vddl_ok. An output inverter drives the macro's pin,
+and the shifter does not invert. The slowest shifter is the EN shifter, whose load is the enable
+network's input, at 1.51 ns (run H, ss_hot, VDDL at 1.08 V). Its rise and fall delays are close, so
+the 400 ns wake pulse reaches the macro at most 0.25 ns away from its length at `wake_l`.
+
+The detector keeps a node, absent, high through a keeper while VDDL is low. As VDDL rises past 0.76
+to 0.88 V (run H), an NMOS gated by VDDL, armed only while vddl_ok is low, pulls absent down and
+vddl_ok rises to VDD. A weak NMOS gated by VDDL then holds absent low. When VDDL falls below 0.46 to
+0.60 V (run H), a long diode-connected PMOS in series with a PMOS gated by VDDL lifts absent and the
+detector snaps back. The hysteresis keeps a slow ramp to one edge each way. A 2/2 um NMOS gate
+capacitor holds vddl_ok low while VDD itself ramps up.
+
+### Supply sequencing
+
+| VDD | VDDL | vddl_ok | Shifters | Macro |
+|---|---|---|---|---|
+| ramping up | 0 V | low | latch held in the output-low state, output clamped low | powered down |
+| up | 0 V | low | held low | powered down, 0.0071 uA from VDD and VDDO (run H, ff_hot) |
+| up | rising, below the upper threshold | low | held low | powered down |
+| up | 1.08 to 1.32 V | high | follow their inputs | as its pins say |
+| up | falling, above the lower threshold | high | keep their last state below about 0.9 V | as before |
+| ramping up | already up | high once VDD is up | follow their inputs | as its pins say |
+
+While vddl_ok is low the foot disconnects both pull-downs, a PMOS holds the latch's output side high
+and two NMOS hold the other side and the output low. The latch itself, not only the output, is thus
+in the output-low state when vddl_ok rises, so a shifter whose input is low gives no runt. Keep the
+1.2 V inputs low until VDDL is up, as a core domain held in reset does. If VDDL collapses with `en_l`
+high, EN stays high until vddl_ok falls and the macro then powers down. Below about 0.9 V of VDDL a
+shifter can no longer flip at the ss corners, so between that level and the lower threshold each
+shifter keeps its last state.
+
+With VDDL absent every node of the interface rests at a rail and only leakage flows. With VDDL
+present, the detector's diode path passes up to 20.5 nA (run H, ff_cold, VDD at 3.63 V and VDDL at
+1.08 V), the interface's only static current. A reset path that passed only a subthreshold current
+was tried first, but at the slow corners it was too weak to reset the detector (see
+`doc/failures.rst`).
 
 ## Model
 
@@ -137,8 +201,9 @@ trimmed code (trim_samples.csv).
 
 ## Results
 
-Every figure below is from run F, the CI run of `make check` on a clean clone of this revision. In it
-`signoff run signoff/ascwakedriver.toml` simulates the whole macro at the five corners of
+The macro's figures below are from run F, the CI run of `make check` on a clean clone of the revision
+before. This revision leaves the macro's circuits, drawings, benches and rows as they were, and run H,
+its own CI run, gave the same figures. In run F `signoff run signoff/ascwakedriver.toml` simulates the whole macro at the five corners of
 `signoff/corners.limits.toml`, with every leaf extracted from its layout (capacitance only) and the
 top's route capacitance from its drawn routes (`build/layout/routes.cir`). Rows with samples use 20
 fixed-seed mismatch samples at the typical corner. `signoff/core.toml`, `signoff/amplifier.toml`,
@@ -197,6 +262,38 @@ The drawn cells are judged alone in their own configurations, from the same run:
 | Area of ascwd_out, ascwd_dac, ascwd_ota, ascwd_fb, ascwd_bias and ascwd_enable | core, amplifier, bias, enable | 3600, 1400, 1200, 800, 2000 and 2000 um2 | 3403, 1289, 617, 555, 1750 and 1117 um2 | | layout |
 | Area of the macro | macro | at most 15,000 um2 | 13,881 um2 | | layout |
 
+The 1.2 V interface is judged in three configurations of its own, from run H, the CI run of
+`make check` on a clean clone of this revision. `signoff/lv.toml` simulates `ascwd_lv` at the five
+corners with every leaf extracted (the shifters and the detector included) and the route capacitance
+of both drawn tops. `signoff/ls.toml` and `signoff/lvdet.toml` judge the two new leaves alone, and
+`signoff/lvtop.toml` judges the drawn `ascwd_lv`, extracted whole. Shifter timing is taken with VDDL at
+the corner's own value and again at 1.08 V, so the slow pull-down also meets a PMOS at 3.63 V
+(review N2).
+
+| Row | Configuration | Limit | Worst (run H) | Where | Netlist |
+|---|---|---|---|---|---|
+| Slowest shifter, both edges, input at VDDL/2 to the macro's pin at VDD/2 | lv | at most 5 ns | 1.51 ns | ss_hot, VDDL at 1.08 V | every leaf extracted |
+| EN against WAKE at the macro's pins, common rise | lv | at most 2 ns | 0.11 ns | ss_hot | every leaf extracted |
+| Wake pulse width at the macro's pins against `wake_l` | lv | within 10 ns | 0.24 ns | ss_hot | every leaf extracted |
+| VDD and VDDO current, VDDL at 0 V after the VDD ramp | lv | at most 1 uA | 0.0071 uA | ff_hot | every leaf extracted |
+| VDD and VDDO current, VDDL present, 1.2 V inputs low | lv | at most 1 uA | 0.021 uA | ff_hot | every leaf extracted |
+| VDDL current, VDDL present, 1.2 V inputs low | lv | at most 1 uA | 0.012 uA | ff_hot | every leaf extracted |
+| Highest internal en over a 10 us VDDL ramp up and down | lv | at most 0.1 V | 0.05 mV | ff_hot | every leaf extracted |
+| Highest internal rst_n over the same ramp | lv | at most 0.1 V | 0.21 mV | ff_hot | every leaf extracted |
+| Duty cycle error from the 1.2 V pins, 1 ns edges | lv | at most 0.1 % | 0.0002 % | ff_cold | every leaf extracted |
+| Shifter delay into 50 fF, both edges, both VDDL values | ls | at most 5 ns | 1.51 ns | ss_hot | ascwd_ls extracted |
+| VDDL at which vddl_ok rises, 10 us ramp | lvdet | 0.6 to 1.0 V | 0.758 to 0.876 V | ff_hot, ss_cold | ascwd_lvdet extracted |
+| Highest vddl_ok with VDDL at 0 V after the VDD ramp | lvdet | at most 0.3 V | 2.6 uV | ss_hot | ascwd_lvdet extracted |
+| Detector's VDD current, VDDL at 1.08 V | lvdet | at most 50 nA | 20.5 nA | ff_cold | ascwd_lvdet extracted |
+| Detector's VDD current, VDDL at 0 V | lvdet | -0.01 to 5 nA | -0.0006 to 0.10 nA | ss_cold, ff_hot | ascwd_lvdet extracted |
+| Gain after a wake from the 1.2 V pins | lvtop | -0.97 to -0.93 | -0.956 | ss_hot | top extracted whole |
+| Area of ascwd_ls, ascwd_lvdet and ascwd_lv | ls, lvdet, lvtop | 300, 800 and 21,000 um2 | 225, 556 and 20,532 um2 | | layout |
+
+The ramp rows' bound of 0.1 V lies about 0.3 V below the lowest threshold of the HV NMOS that en and
+rst_n drive, 0.39 V at ff_hot with 3.63 V on its drain (gate voltage for 100 nA x W/L, in a development
+run of the kit's model alone). The detector's VDD current with VDDL at 0 V can
+read a few fA below zero while the nodes that moved hand back their charge, hence the row's lower bound.
+
 The specification sets no limit on the output offset, so its row is a stretch row that is printed and
 gates nothing. The offset is that of the first stage, about 2.8 mV sigma at its input, doubled by the
 noise gain of the feedback network. `doc/crossings.rst` holds the figures of the crossings that the
@@ -214,7 +311,7 @@ layout).
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: one duty cycle of the whole macro at the typical corner |
-| `make layout` | draws the six leaves and the top into build/layout, prints the two kit rules that each is drawn to, extracts the top's routes with Magic into `build/layout/routes.cir` and writes the top's LEF abstract |
+| `make layout` | draws the eight leaves and both tops into build/layout, prints the two kit rules that each is drawn to, extracts each top's routes with Magic into `build/layout/routes.cir` and `build/layout/lv_routes.cir`, and writes both tops' LEF abstracts |
 | `make model` | compiles the Verilog-A model into build/model with OpenVAF |
 | `make check` | the Python tests, then the layout and `signoff run` on every configuration in `signoff/`, then the open items |
 | `make datasheet` | runs the wake, loop and noise benches at tt and the model bench at ss_hot and ff_cold, then writes the datasheet's table from the values that `make check` left, and its curves |
@@ -224,7 +321,9 @@ layout).
 Magic must be on the path as well, because `make layout` extracts the top's routes and writes its LEF
 with it. The
 benches are plain ngspice decks in `bench/`, and `signoff sim signoff/ascwakedriver.toml BENCH --corner tt`
-runs one of them while you design. `layout/picture.py` redraws `doc/layout.png` from the built GDS files.
+runs one of them while you design (`signoff/lv.toml` holds the benches of `ascwd_lv`). `layout/picture.py`
+redraws `doc/layout.png` from the built GDS files, and `layout/picture.py ascwd_lv` redraws
+`doc/layout_lv.png`.
 
 The Python benches read ngspice raw files with the project's own reader, `ascwd/rawfile.py`.
 spicelib's `RawRead` (version 1.6.4 from PyPI) was run on the raw files of the reader's tests. It reads
@@ -249,6 +348,8 @@ edge, except the output stage, whose ports the top reaches through via stacks.
 | ascwd_enable | none; the 200 fF delay capacitor beside its 97 um rppd in five segments, and the gates in one PMOS row over one NMOS row |
 | ascwd_out | M7 in one row of 6 um fingers with MB and MBm in the centre, M6 in one row of 10 um fingers with MPB in the centre, each with a dummy at both ends; MPRa and MPRb in n-wells of their own |
 | ascwd_dac | the 23 units in a 3 by 9 common-centroid array inside a ring of dummy units, point-symmetric about the bit-0 unit |
+| ascwd_ls | none; the VDDL well of the input inverter lies 1.8 um from the VDD well and outside the thick oxide, and the vddl_ok track runs between lat and lat_n to cut their coupling |
+| ascwd_lvdet | none; the 0.3/120 um diode is drawn as six 20 um segments with one gate |
 
 The scripts print the centroid offsets of their matched groups. Every offset is 0 um except M3 against
 M4 in the OTA, 0.48 um (a fifth of a finger pitch), from `make layout` in run F.
@@ -266,6 +367,18 @@ GDS.
 
 ![The drawn macro, drawn by layout/picture.py from the built GDS files](doc/layout.png)
 
+The 1.2 V top, `layout/lv.py`, places the macro's GDS at the right and the detector and the six
+shifters in two rows to its left, the lower row of four shifters turned over so that both rows' pins
+face a channel at the height of the macro's pins. Each route drops on Metal3 from a leaf's pin to a
+Metal4 track of its own, and the tracks of the shifted pins run straight into the macro's pin wires.
+Each row's vdd and vss trunks lie at the heights of the macro's own and join them at its edge, and the
+two VDDL trunks join on Metal3 inside the left edge. The 14 ports are pins on the left edge (Metal4,
+and Metal5 for vddo), and `build/layout/ascwd_lv.lef` is written by Magic as for the macro. The
+channel's routes are extracted alone into `build/layout/lv_routes.cir` (parameters `c_lv_NET`), which
+`bench/lv.cir` adds to the macro's own route capacitance.
+
+![The drawn 1.2 V top, drawn by layout/picture.py from the built GDS files](doc/layout_lv.png)
+
 | Cell | Size | Largest N+ to substrate tie (LU.b) | Smallest space beside a wide line |
 |---|---|---|---|
 | ascwakedriver | 157.9 x 87.9 um (13,881 um2) | 9.2 um | 0.245 um on Metal1, 0.80 um on Metal3, 0.35 um on Metal4, 1.2 um on Metal5 |
@@ -275,8 +388,12 @@ GDS.
 | ascwd_enable | 50.8 x 22.0 um | 2.9 um | 0.47 um on Metal1 |
 | ascwd_ota | 31.5 x 19.6 um | 5.9 um | 0.245 um on Metal1 |
 | ascwd_fb | 21.5 x 25.8 um | no N+ Activ, so LU.b does not apply | 0.25 um on Metal1 |
+| ascwd_lv | 233.5 x 87.9 um (20,532 um2) | 9.2 um | 0.245 um on Metal1, 0.80 um on Metal3, 0.35 um on Metal4, 1.2 um on Metal5 |
+| ascwd_lvdet | 26.6 x 20.9 um | 2.9 um | no line beside a wide one |
+| ascwd_ls | 17.2 x 13.1 um | 2.9 um | 1.78 um on Metal3 |
 
-The rule figures are from `make layout` in run F, measured on the drawn GDS by `ascwd.layoutrules`.
+The rule figures are from `make layout` in run F, and in run H for the three new cells, measured on the
+drawn GDS by `ascwd.layoutrules`.
 
 The benches simulate each leaf from its own extraction (capacitance only) and the top from its
 structural schematic, because a flat extraction of the top renames the inner nets that the benches
@@ -306,10 +423,11 @@ passes.
 
 ## Status
 
-The whole macro is drawn. Its six leaves pass DRC and LVS alone and inside the top, the top passes DRC
-and LVS and has its LEF abstract, and every locked row and every row of the project's own is met at
-the five corners with every leaf simulated from its extracted layout. Every configuration in
-`signoff/` ends in `SIGNOFF PASS` in run F, and `signoff/pending` is empty. The one stretch row that
-is missed, the output offset sigma, gates nothing. `doc/design_review.rst` holds the design review,
-in which N1, N2 and N5 stay open for the 1.2 V interface and the offset trim, `doc/failures.rst` the
-failures met on the way and `doc/crossings.rst` the crossings.
+The whole macro and its 1.2 V interface are drawn. The eight leaves pass DRC and LVS alone and inside
+the tops, both tops pass DRC and LVS and have their LEF abstracts, and every locked row and every row
+of the project's own is met at the five corners with every leaf simulated from its extracted layout.
+Every configuration in `signoff/` ends in `SIGNOFF PASS` in run H, and `signoff/pending` is empty. The
+one stretch row that is missed, the output offset sigma, gates nothing. No planted fault targets the
+1.2 V interface yet. `doc/design_review.rst` holds the design review, in which N1 and N2 are covered by
+run H and N5 stays open for the offset trim, `doc/failures.rst` the failures met on the way and
+`doc/crossings.rst` the crossings, which do not yet include the interface's benches.
