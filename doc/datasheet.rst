@@ -342,7 +342,8 @@ down and draws a few nA. The detector raises vddl_ok once VDDL passes 0.76 to 0.
 when VDDL falls below 0.46 to 0.60 V, and the shifters follow their inputs only while vddl_ok is high.
 Hold the 1.2 V inputs low until VDDL is up. If VDDL collapses while ``en_l`` is high, EN stays high
 until vddl_ok falls, and the macro then powers down. Between about 0.9 V, below which a shifter can no
-longer flip at the slow corners, and the lower threshold, each shifter keeps its last state.
+longer flip at the slow corners (a development run of the extracted shifter alone at 0.8, 0.9 and
+1.0 V), and the lower threshold, each shifter keeps its last state.
 
 Every figure below is from run H, the CI run of this revision, at the five corners with every leaf
 cell extracted from its layout and the route capacitance of both drawn tops. Shifter timing is taken

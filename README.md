@@ -137,8 +137,10 @@ and two NMOS hold the other side and the output low. The latch itself, not only 
 in the output-low state when vddl_ok rises, so a shifter whose input is low gives no runt. Keep the
 1.2 V inputs low until VDDL is up, as a core domain held in reset does. If VDDL collapses with `en_l`
 high, EN stays high until vddl_ok falls and the macro then powers down. Below about 0.9 V of VDDL a
-shifter can no longer flip at the ss corners, so between that level and the lower threshold each
-shifter keeps its last state.
+shifter can no longer flip at the ss corners (at 0.8 V it does not flip within 40 ns at ss_cold or
+ss_hot, and at 0.9 V it takes 7.6 ns at ss_cold, in a development run of the extracted shifter alone
+with `--at vddl=0.8,0.9,1.0`), so between that level and the lower threshold each shifter keeps its
+last state.
 
 With VDDL absent every node of the interface rests at a rail and only leakage flows. With VDDL
 present, the detector's diode path passes up to 20.5 nA (run H, ff_cold, VDD at 3.63 V and VDDL at
