@@ -89,7 +89,8 @@ The subcircuit is ``ascwakedriver vdd vddo vss vin vref vout ibias en wake b0 b1
      - To the ADC's sampling capacitor. High impedance in power-down.
    * - ``ibias``
      - input
-     - Bias current, 10 uA into the pin
+     - Bias current, 10 uA into the pin. In power-down the pin is clamped to VSS and sinks the
+       reference current, so switch the reference off while EN is low.
    * - ``en``
      - input
      - Enable, active high, CMOS levels of VDD
@@ -155,14 +156,18 @@ runs as follows:
 5. Open the ADC's sampling switch, then lower EN. The enable network raises rst before it sets the
    clamps, so the stage returns to class A before the bias is removed. VOUT then goes to high
    impedance and follows VIN through Rf and Rin, and it takes a kick from v1 through Cm as EN falls.
+   In power-down the ``ibias`` pin is clamped to VSS and sinks the reference current, so switch the
+   reference off while EN is low.
 
 Note that the QFG node stores the bias at the wake. A new code moves the DAC current at once, but the
 stored bias follows it only through the pseudo-resistor, over seconds, so a code change while EN is
 high takes effect at the next wake. Change the code in power-down.
 
 If you raise EN without a WAKE pulse, the wake latch keeps rst high and the output stage stays in
-class A, with M7 a fixed current sink and M6 alone driving the load. The output still settles, and the
-phase margin in that state has its own row in the table. A WAKE pulse while EN is low is ignored,
+class A, with M7 a fixed current sink set by the code and M6 alone driving the load. M7's fixed
+current cannot carry the feedback current that holds the output near the bottom of the output range,
+so there the output fails to reach its value. Use a WAKE pulse for the full output range. The phase
+margin in that state has its own row in the table. A WAKE pulse while EN is low is ignored,
 because the wake latch is held reset.
 
 Trim
@@ -575,7 +580,8 @@ The figures above hold only for what the testbenches cover. These cases were not
 
 - Mismatch at the crossings of process, supply and temperature outside the five corners. The crossings
   were run without mismatch, and mismatch was run at the typical corner alone.
-- Settling in class A (EN without WAKE). Only its phase margin was simulated.
+- Settling in class A (EN without WAKE) other than with the output 0.25 V below VREF, the one case
+  that the wake-range testbench runs. The phase margin in that state has its own row.
 - Wire resistance in the drawn cells, since they are extracted with capacitance only. The extraction
   also gives each rppd body a net of its own, so the body capacitance of Rz and of the plate clamp
   resistor (about 5 and 22 fF) is missing.

@@ -74,6 +74,12 @@ Findings
      - wakerange bench, EN without WAKE: nopulse_settled 1 at every corner, 48 to 49 uA;
        own row phase_margin_class_a: 66.6 deg worst (ff_hot, code 0). The planted logic fault is
        not written yet.
+   * - R5a
+     - EN alone: M7's fixed class-A sink cannot carry the feedback current near 0.2 V, so VOUT stays
+       high.
+     - degrades
+     - Documents narrowed: use a WAKE pulse for the full range.
+     - not run; wakerange runs EN alone 0.25 V below VREF only
    * - R6
      - A light VREF divider and an IBIAS source returned to VDD were counted as the macro's current.
      - breaks a row as measured

@@ -60,7 +60,7 @@ the output has settled.
 | `vin` | input | signal input, through Rin |
 | `vref` | input | VDD/2 reference, drives one gate |
 | `vout` | output | to the ADC, high impedance in power-down |
-| `ibias` | input | 10 uA into the pin |
+| `ibias` | input | 10 uA into the pin. In power-down the pin is clamped to VSS and sinks the reference current, so switch the reference off while EN is low |
 | `en` | input | 3.3 V CMOS, high to enable |
 | `wake` | input | 3.3 V CMOS, a 400 ns pulse that rises with EN |
 | `b0` to `b3` | input | 3.3 V CMOS, quiescent-current code, taken at the next wake |
@@ -100,8 +100,10 @@ next wake at 0 V and the two replica diodes, not the DAC current, charge it. VOU
 impedance, so it follows VIN through Rf and Rin and carries a kick of 0.21 to 0.28 V (run F) from v1
 through Cm. Open the ADC's sampling switch before EN falls.
 
-EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run D, code 8), still
-settled. A WAKE pulse while EN is low does nothing, because the wake latch is held reset. A new code
+EN without a WAKE pulse leaves rst high and the stage in class A at 48 to 49 uA (run D, code 8). M7
+is then a fixed sink set by the code, and it cannot carry the feedback current that holds VOUT near
+the bottom of the output range, so there the output fails to reach its value. Use a WAKE pulse for the
+full range. A WAKE pulse while EN is low does nothing, because the wake latch is held reset. A new code
 takes effect at the next wake.
 
 The production trim (`ascwd/trim.py`) wakes the macro with VIN at VREF, reads the VDDO current once
